@@ -1,0 +1,240 @@
+#!/usr/bin/env tclsh
+
+set columns {time v(clk) v(vin) v(vrp) v(vrn) v(vdd) v(r2) v(r1) v(r0)}
+set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+set guard 0.005                 ;# judged only this far from every threshold
+set window 0.0205               ;# transfer window half width
+set ramp 0.020                  ;# transfer ramp half width
+
+proc fail {message} {
+    puts stderr "codes.tcl: $message"
+    exit 1
+}
+
+# TABLE
+
+proc read_table {path} {
+    if {![file isfile $path]} {
+        fail "no file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] eq ""} {
+        fail "$path is empty"
+    }
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set indices {}
+    foreach column $::columns {
+        set index [lsearch -exact $names $column]
+        if {$index < 0} {
+            fail "$path has no column $column"
+        }
+        lappend indices $index
+    }
+
+    set table [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != [llength $names]} {
+            fail "$path line $number has [llength $fields] fields, not [llength $names]"
+        }
+        foreach column $::columns index $indices {
+            set field [lindex $fields $index]
+            # Convert with scan, since expr would read a leading zero as octal.
+            if {![regexp $::number_pattern $field] || [scan $field %g value] != 1} {
+                fail "$path line $number: $column is not a number: $field"
+            }
+            dict lappend table $column $value
+        }
+    }
+    if {[dict size $table] == 0} {
+        fail "$path has no data"
+    }
+    return $table
+}
+
+proc mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / [llength $values]}
+}
+
+# Edges are {index fraction}: the crossing lies that fraction of the way from sample index-1 to index.
+proc falling_edges {table} {
+    set edges {}
+    set previous {}
+    set index 0
+    foreach clock [dict get $table v(clk)] supply [dict get $table v(vdd)] {
+        set level [expr {$clock - $supply / 2.0}]
+        if {$previous ne "" && $previous >= 0 && $level < 0} {
+            lappend edges [list $index [expr {$previous / ($previous - $level)}]]
+        }
+        set previous $level
+        incr index
+    }
+    return $edges
+}
+
+proc at {table column edge} {
+    lassign $edge index fraction
+    set values [dict get $table $column]
+    set before [lindex $values [expr {$index - 1}]]
+    set after [lindex $values $index]
+    expr {$before + $fraction * ($after - $before)}
+}
+
+# CONVERSIONS
+
+proc conversions {table} {
+    set edges [falling_edges $table]
+    if {[llength $edges] < 2} {
+        fail "[llength $edges] falling clock edges, no conversion"
+    }
+    set result {}
+    foreach edge [lrange $edges 0 end-1] next [lrange $edges 1 end] {
+        set half [expr {[at $table v(vdd) $next] / 2.0}]
+        set code 0
+        foreach bit {v(r2) v(r1) v(r0)} {
+            set code [expr {2 * $code + ([at $table $bit $next] > $half)}]
+        }
+        lappend result [list [at $table v(vin) $edge] $code]
+    }
+    return $result
+}
+
+proc thresholds {table} {
+    set low [mean [dict get $table v(vrn)]]
+    set lsb [expr {([mean [dict get $table v(vrp)]] - $low) / 8.0}]
+    if {$lsb <= 0} {
+        fail "v(vrp) is not above v(vrn)"
+    }
+    set result {}
+    for {set k 1} {$k <= 7} {incr k} {
+        lappend result [expr {$low + $k * $lsb}]
+    }
+    return [list $lsb $result]
+}
+
+proc ideal_code {thresholds input} {
+    set code 0
+    foreach threshold $thresholds {
+        if {$threshold < $input} {
+            incr code
+        }
+    }
+    return $code
+}
+
+proc judged {thresholds input} {
+    foreach threshold $thresholds {
+        if {abs($input - $threshold) < $::guard} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc wrong {thresholds conversion} {
+    lassign $conversion input code
+    expr {$code != [ideal_code $thresholds $input]}
+}
+
+# MODES
+
+proc step {table} {
+    lassign [thresholds $table] lsb thresholds
+    set judged 0
+    set errors 0
+    foreach conversion [conversions $table] {
+        if {[judged $thresholds [lindex $conversion 0]]} {
+            incr judged
+            incr errors [wrong $thresholds $conversion]
+        }
+    }
+    if {$judged == 0} {
+        fail "no conversion far enough from a threshold to judge"
+    }
+    return [list judged $judged errors $errors]
+}
+
+proc conversion {table} {
+    set figures {}
+    set number 0
+    foreach conversion [conversions $table] {
+        lappend figures code[incr number] [lindex $conversion 1]
+    }
+    concat $figures [step $table]
+}
+
+proc decision {table} {
+    lassign [thresholds $table] lsb thresholds
+    set judged 0
+    set errors(up) 0
+    set errors(down) 0
+    set previous {}
+    foreach conversion [conversions $table] {
+        set input [lindex $conversion 0]
+        if {$previous ne "" && $input != $previous && [judged $thresholds $input]} {
+            set direction [expr {$input > $previous ? "up" : "down"}]
+            incr judged
+            incr errors($direction) [wrong $thresholds $conversion]
+        }
+        set previous $input
+    }
+    if {$judged == 0} {
+        fail "no move far enough from a threshold to judge"
+    }
+    return [list judged $judged errors $errors(up) errors_down $errors(down)]
+}
+
+proc transfer {table} {
+    lassign [thresholds $table] lsb thresholds
+    set conversions [conversions $table]
+    set figures {}
+    set worst 0.0
+    set k 0
+    foreach ideal $thresholds {
+        incr k
+        set inputs {}
+        set last -1
+        foreach conversion $conversions {
+            lassign $conversion input code
+            if {abs($input - $ideal) <= $::window} {
+                if {$code < $k} {
+                    set last [llength $inputs]
+                }
+                lappend inputs $input
+            }
+        }
+        if {[llength $inputs] == 0} {
+            fail "no conversion within [expr {$::window * 1e3}] mV of tap $k"
+        }
+
+        # A transition outside the window is reported at the window edge.
+        if {$last < 0} {
+            set transition [expr {$ideal - $::ramp}]
+        } elseif {$last == [llength $inputs] - 1} {
+            set transition [expr {$ideal + $::ramp}]
+        } else {
+            set transition [expr {([lindex $inputs $last] + [lindex $inputs $last+1]) / 2.0}]
+        }
+        lappend figures t${k}_mv [format %.3f [expr {$transition * 1e3}]]
+        set worst [expr {max($worst, abs($transition - $ideal) / $lsb)}]
+    }
+    lappend figures worst_error_lsb [format %.4f $worst]
+}
+
+# MAIN
+
+if {[llength $argv] != 2 || [lindex $argv 0] ni {conversion step transfer decision}} {
+    fail "usage: tclsh codes.tcl conversion|step|transfer|decision FILE"
+}
+lassign $argv mode path
+foreach {name value} [$mode [read_table $path]] {
+    puts "$name = $value"
+}

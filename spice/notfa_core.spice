@@ -1,0 +1,69 @@
+* Notfa comparator bank: bias, ladder, seven comparators with their squarers
+.include notfa_ladder.spice
+.include notfa_comparator.spice
+.include notfa_squarer.spice
+
+.subckt notfa_core vin vrp vrn bn t1 t2 t3 t4 t5 t6 t7 vdd vss
+
+* BIAS
+* The bench sinks 10 uA from bn. MB is the unit that every tail copies.
+xmb bn bn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* LADDER
+xladder vrp vrn tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss notfa_ladder
+
+* COMPARATORS
+* Bottom taps swing little, so they get 30 uA; the top taps slew furthest and get 60 uA.
+* Wells of 1 to 4 on vdd: body effect lifts the tail node clear of V_o0 at ff_hot.
+* Wells of 5 to 7 on their tail: no body effect, for tail headroom at ss_cold.
+xc1 vin tap1 bn vdd tail1 o1 vdd vss notfa_comparator units=3 wpair=17.5 wload=12
+xc2 vin tap2 bn vdd tail2 o2 vdd vss notfa_comparator units=3 wpair=17.5 wload=12
+xc3 vin tap3 bn vdd tail3 o3 vdd vss notfa_comparator units=3 wpair=17.5 wload=12
+xc4 vin tap4 bn vdd tail4 o4 vdd vss notfa_comparator units=4 wpair=20 wload=16
+xc5 vin tap5 bn tail5 tail5 o5 vdd vss notfa_comparator units=6 wpair=24 wload=24
+xc6 vin tap6 bn tail6 tail6 o6 vdd vss notfa_comparator units=6 wpair=24 wload=24
+xc7 vin tap7 bn tail7 tail7 o7 vdd vss notfa_comparator units=6 wpair=24 wload=24
+
+* SQUARERS
+xs1 o1 t1 vdd vss notfa_squarer
+xs2 o2 t2 vdd vss notfa_squarer
+xs3 o3 t3 vdd vss notfa_squarer
+xs4 o4 t4 vdd vss notfa_squarer
+xs5 o5 t5 vdd vss notfa_squarer
+xs6 o6 t6 vdd vss notfa_squarer
+xs7 o7 t7 vdd vss notfa_squarer
+
+* ESTIMATED WIRING
+* vin and vb run the length of the bank; taps, tails, o and t are short local nets.
+cwvin vin vss 30f
+cwbn bn vss 20f
+cwtap1 tap1 vss 5f
+cwtap2 tap2 vss 5f
+cwtap3 tap3 vss 5f
+cwtap4 tap4 vss 5f
+cwtap5 tap5 vss 5f
+cwtap6 tap6 vss 5f
+cwtap7 tap7 vss 5f
+cwtail1 tail1 vss 3f
+cwtail2 tail2 vss 3f
+cwtail3 tail3 vss 3f
+cwtail4 tail4 vss 3f
+cwtail5 tail5 vss 3f
+cwtail6 tail6 vss 3f
+cwtail7 tail7 vss 3f
+cwo1 o1 vss 2f
+cwo2 o2 vss 2f
+cwo3 o3 vss 2f
+cwo4 o4 vss 2f
+cwo5 o5 vss 2f
+cwo6 o6 vss 2f
+cwo7 o7 vss 2f
+cwt1 t1 vss 3f
+cwt2 t2 vss 3f
+cwt3 t3 vss 3f
+cwt4 t4 vss 3f
+cwt5 t5 vss 3f
+cwt6 t6 vss 3f
+cwt7 t7 vss 3f
+
+.ends notfa_core
