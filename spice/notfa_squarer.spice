@@ -2,15 +2,16 @@
 .subckt notfa_squarer o t vdd vss
 
 * PULL-UP
-* Long lvt devices give about 2.5 uA at V_M, and their square-law current moves only a few times
-* from ss_cold to ff_hot, so V_M moves by tens of millivolts, not hundreds as with pfet_01v8.
-xpa t o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpb t o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Long lvt devices give about 3 uA at V_M. Their square-law current changes only a few times
+* from ss_cold to ff_hot, where a pfet_01v8 near its threshold changes by two decades.
+xpa t o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpb t o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PULL-DOWN STACK
-* Two 4/0.5 in series make 4 squares at ML's length. At 2.5 uA that is ML's 0.63 uA per square,
-* so V_M sits at V_o0 and follows it over process and temperature.
-xna t o n vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnb n o vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Two 4/0.15 in series, sized so that at the pull-up's current they run at the current density
+* of the load ML. V_M then sits near V_o0 and follows it over process and temperature.
+* Minimum length keeps the gate load on o near 10 fF.
+xna t o n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb n o vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends notfa_squarer

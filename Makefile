@@ -1,0 +1,35 @@
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all conversion test unit signoff pending clean
+
+all: conversion
+
+# MAIN JOB
+conversion:
+	$(SIGNOFF) sim signoff/notfa.toml conversion --corner tt
+
+# TESTS
+test: unit
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		start=$$(date +%s); \
+		$(SIGNOFF) run $$config || status=1; \
+		echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+unit:
+	tclsh tests/all.tcl
+
+signoff:
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,56 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by people who saw only the requirements and the plan.
+Each finding below is kept with the case that shows it, how severe it is, what was done, and the bench or run that covers it.
+The figures in the last column are produced by ``signoff run signoff/notfa.toml`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - Tap 7 at ss_hot and ss_cold, vin from one LSB below to 10 mV above the tap, 4 ns before the falling edge. The pair's gm is lower than first assumed and o swings up to 0.85 V, so the decision takes 4.0 to 5.3 ns.
+     - Blocks late_move
+     - A time budget for each step, tail current moved to the top taps within the 336 uA ceiling, a buf_1 after each squarer, and C_o kept small.
+     - ``decision`` prints decide_ns and, per tap, when vin reaches tap + 9 mV, when o crosses V_M, when t crosses vdd/2 and when GATE falls, at every corner.
+   * - R2
+     - Comparator 1 at ff_hot (1.89 V, 125 C). The lvt threshold falls by 0.3 V, the tail node sits close to V_o0, MV leaves saturation and t1 sticks high.
+     - Blocks convert, transitions and offset_sigma_1 to 3
+     - Wells of comparators 1 to 4 on vdd, a load near moderate inversion, and long narrow pairs (12/1 and 16/1) on the bottom taps.
+     - ``headroom`` prints V_SD - V_DSsat of MV and o's high rest minus V_M per tap at every corner; ``conversion`` and ``offset`` run at ff_hot.
+   * - R3
+     - Comparator 7 at ss_cold (1.71 V, -40 C). V_SG of the pair rises and MT has no V_SD left, so the tail current sags.
+     - Blocks late_move at ss_cold
+     - Wells of comparators 5 to 7 on their own tail node, top pairs at 0.75 um rather than longer, and a wider bias unit (32/0.5) for a lower V_DSsat.
+     - ``headroom`` prints V_SD - V_DSsat of MT per tap; ``decision`` runs at ss_cold.
+   * - R4
+     - A plain NAND's V_M follows the pfet threshold while V_o0 follows the nfet. From tt to the corners the gap moves by 0.1 to 0.2 V, several millivolts of offset.
+     - Erodes transitions
+     - The squarer's nfet stack copies the current density and length of the load ML, and the pull-up is a long lvt pfet whose current changes only a few times over corners.
+     - ``headroom`` prints V_M - V_o0 and A_v per tap at every corner, held by the project row squarer_match.
+   * - R5
+     - The step bench at tt with 55 uA tails would draw 0.81 to 0.83 mW, and the power table did not add up.
+     - Blocks power
+     - 310 uA of tail current in all, under the 336 uA ceiling, and power defined as vdd's power plus the magnitudes at vrp and vrn.
+     - ``step`` prints power_mw; row power at tt.
+   * - R6
+     - A 700-cycle transfer ramp at every corner, rerun by the model bench and a fault, needs 170 to 300 core-minutes against 240.
+     - Erodes margin, risks a time-out
+     - A ramp of 41 conversions around each tap, a maximum time step in every transient, faults aimed at short benches.
+     - The CI log prints the time of each signoff run; each bench's run folder holds its log.
+   * - R7
+     - All seven pairs kick their taps together on a full-scale step, and the taps take about 2.6 ns to settle to 1 mV.
+     - Erodes margin
+     - None needed: the step comes at the rising edge and the high phase is 5 ns.
+     - ``step`` errors at every corner, row full_scale_step.
+   * - S1
+     - A top comparator at ss_cold with V_M 300 mV above V_o0 and A_v of 30 has 10 mV of systematic offset. That passes transitions, the sigma rows remove the mean, and late_move even improves, so the match could be lost with every row met.
+     - Erodes the design's main feature
+     - Two project rows at every corner: the largest nominal offset of the seven comparators (at most 3 mV) and the largest abs(V_M - V_o0) (at most 60 mV).
+     - Rows systematic_offset (``offset.worst_offset_mv``) and squarer_match (``headroom.worst_vm_gap_mv``) in signoff/notfa.toml.
