@@ -17,6 +17,7 @@ test: unit
 		start=$$(date +%s); \
 		$(SIGNOFF) run $$config || status=1; \
 		echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+		tclsh scripts/bench_times.tcl build/signoff/$$(basename $$config .toml)/spec || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

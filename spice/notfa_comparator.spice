@@ -1,6 +1,6 @@
 * Five-transistor comparator: lvt pfet pair, nfet mirror load, pfet tail
 * o falls when vin rises above tap. Sizes per tap come from notfa_core.
-.subckt notfa_comparator vin tap vb well tail o vdd vss units=3 wpair=14 lpair=0.75 wload=8.4
+.subckt notfa_comparator vin tap vb well tail o vdd vss units=4 wpair=16 lpair=0.75 wload=11.2
 
 * TAIL
 * One unit is MB's 32/0.5 in four 8 um fingers, so the tail copies 10 uA per unit.
@@ -18,7 +18,7 @@ xmr d tap tail well sky130_fd_pr__pfet_01v8_lvt w={wpair} l={lpair} nf=4
 + ad={wpair/2*0.29} as={wpair*3/4*0.29} pd={4*(wpair/4+0.29)} ps={6*(wpair/4+0.29)}
 
 * MIRROR LOAD
-* 8.4/0.35 per 15 uA puts V_o0 near 0.68 V at tt, low enough for MV of comparator 1 at ff_hot.
+* 11.2/0.35 per 20 uA puts V_o0 near 0.68 V at tt, low enough for MV of comparator 1 at ff_hot.
 * The short length keeps the gate load on d and the drain on o small.
 xml d d vss vss sky130_fd_pr__nfet_01v8 w={wload} l=0.35 nf=4
 + ad={wload/2*0.29} as={wload*3/4*0.29} pd={4*(wload/4+0.29)} ps={6*(wload/4+0.29)}
