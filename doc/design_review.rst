@@ -17,17 +17,17 @@ The figures in the last column are produced by ``signoff run signoff/notfa.toml`
    * - R1
      - Tap 7 at ss_hot and ss_cold, vin from one LSB below to 10 mV above the tap, 4 ns before the falling edge. The pair's gm is lower than first assumed and o swings up to 0.85 V, so the decision takes 4.0 to 5.3 ns.
      - Blocks late_move
-     - A time budget for each step, tail current moved to the top taps within the 336 uA ceiling, a buf_1 after each squarer, and C_o kept small.
+     - A buf_1 after each squarer and a small squarer (about 17 fF on o). The tails were split 40 uA on the bottom four taps and 50 uA on the top three, because after a full-scale step the bottom taps must climb from 0 V. The row is still missed (decide_ns near 7 ns at tt) and stays pending.
      - ``decision`` prints decide_ns and, per tap, when vin reaches tap + 9 mV, when o crosses V_M, when t crosses vdd/2 and when GATE falls, at every corner.
    * - R2
      - Comparator 1 at ff_hot (1.89 V, 125 C). The lvt threshold falls by 0.3 V, the tail node sits close to V_o0, MV leaves saturation and t1 sticks high.
      - Blocks convert, transitions and offset_sigma_1 to 3
-     - Wells of comparators 1 to 4 on vdd, a load near moderate inversion, and long narrow pairs (12/1 and 16/1) on the bottom taps.
+     - Wells of comparators 1 to 4 on vdd, a load near moderate inversion, and longer, narrower pairs (16/0.75) on the bottom four taps.
      - ``headroom`` prints V_SD - V_DSsat of MV and o's high rest minus V_M per tap at every corner; ``conversion`` and ``offset`` run at ff_hot.
    * - R3
      - Comparator 7 at ss_cold (1.71 V, -40 C). V_SG of the pair rises and MT has no V_SD left, so the tail current sags.
      - Blocks late_move at ss_cold
-     - Wells of comparators 5 to 7 on their own tail node, top pairs at 0.75 um rather than longer, and a wider bias unit (32/0.5) for a lower V_DSsat.
+     - Wells of comparators 5 to 7 on their own tail node, top pairs kept short (20/0.5), and a wider bias unit (32/0.5) for a lower V_DSsat.
      - ``headroom`` prints V_SD - V_DSsat of MT per tap; ``decision`` runs at ss_cold.
    * - R4
      - A plain NAND's V_M follows the pfet threshold while V_o0 follows the nfet. From tt to the corners the gap moves by 0.1 to 0.2 V, several millivolts of offset.
@@ -37,7 +37,7 @@ The figures in the last column are produced by ``signoff run signoff/notfa.toml`
    * - R5
      - The step bench at tt with 55 uA tails would draw 0.81 to 0.83 mW, and the power table did not add up.
      - Blocks power
-     - 310 uA of tail current in all, under the 336 uA ceiling, and power defined as vdd's power plus the magnitudes at vrp and vrn.
+     - 310 uA of tail current in all (40 uA on each of the bottom four, 50 uA on the top three), under the 336 uA ceiling, and power defined as vdd's power plus the magnitudes at vrp and vrn.
      - ``step`` prints power_mw; row power at tt.
    * - R6
      - A 700-cycle transfer ramp at every corner, rerun by the model bench and a fault, needs 170 to 300 core-minutes against 240.

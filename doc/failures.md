@@ -7,7 +7,7 @@ All figures are from the schematic, in ngspice runs of benches/headroom.sp and b
 
 - Seen: A_v of 4 to 11 at tt over the seven comparators, and 0.6 for comparator 1 at ff_hot, where the offset bench showed -33 mV.
 - Cause: the pfet_01v8_lvt at 0.35 um has gm/gds near 11 at 15 uA. At ff_hot the lvt threshold falls by about 0.3 V, the tail node of comparator 1 sits only 75 mV above V_o0 and MV leaves saturation.
-- Fix: pairs of comparators 1 to 4 at 12/1 and 16/1, long and narrow so that V_SG and the tail node rise, and pairs of 5 to 7 at 24/0.75. A_v is now 24 to 27 at tt and at least 13 at ff_hot. The MV margin of comparator 1 at ff_hot went from negative to 137 mV.
+- Fix: longer pairs, and narrower ones on the bottom taps so that V_SG and the tail node rise (now 16/0.75 for comparators 1 to 4 and 20/0.5 for 5 to 7). A_v is 15 to 22 at tt and at least 9 at ff_hot, and the MV margin of comparator 1 at ff_hot went from negative to about 100 mV.
 
 ## A squarer with a pfet_01v8 pull-up missed V_o0 by up to 300 mV
 
@@ -18,14 +18,38 @@ All figures are from the schematic, in ngspice runs of benches/headroom.sp and b
 ## The replica stack was too large at the first load density
 
 - Seen: with ML at 24/0.5 for 15 uA, a stack that matched its current density needed 7/0.5 devices, about 80 fF of gate on o.
-- Cause: the stack area grows with the load's width per microampere.
-- Fix: ML and MO at 12/0.5 for 15 uA (V_o0 0.67 V at tt) and a 4/0.5 stack. The MV margin of comparator 1 at ff_hot stays at 137 mV.
+- Cause: the stack area grows with the load's width per microampere and with the square of its length.
+- Fix: a denser, shorter load (now 11.2/0.35 for 20 uA, V_o0 0.68 V at tt) and a stack at minimum length (4/0.15).
+
+## A matched squarer of 60 fF made the converter miss codes at tt
+
+- Seen: with long pairs (12/1), a 0.42/4 lvt pull-up and a 4/0.5 stack, conversion read seven of eight codes one low at tt, and the decision bench showed o crossing V_M 5 to 8 ns after the input moved.
+- Cause: the squarer put about 60 fF on o, and the input pairs about 1 pF on vin. At 10 mV of overdrive the pair gives only gm times 10 mV, 2 to 3 uA, to slew o.
+- Fix: a squarer of about 17 fF (0.42/2 lvt pull-ups, 4/0.15 stack), loads at 0.35 um, and pairs of 16/0.75 and 20/0.5. Conversion, step and transfer now pass at tt.
+
+## A fast squarer that sat 100 mV above V_o0 passed upward moves only
+
+- Seen: a 0.42/1 pull-up with a 2/0.15 stack gave decide_ns of 2.6 ns at tt with every upward move right, and every downward move wrong.
+- Cause: V_M was 100 mV above V_o0. The upward move reaches it early, and the downward move, whose o settles only A_v times 10 mV above V_o0, never reaches it. The sign of the error would only have moved to the other direction.
+- Fix: none taken. The squarer stays centred on V_o0, which the row squarer_match now holds, and late_move stays open.
+
+## The full-scale step failed at the hot corners
+
+- Seen: 49 codes wrong in 100 at ss_hot and ff_hot, every code 0 after a code 7 read as 1.
+- Cause: after the step down, o1 must climb from 0 V to V_M, about 0.7 V, on the overdrive of half an LSB, while the kickback of all seven pairs pulls tap1 down by 25 mV for about 2 ns. With 30 uA, o1 reached V_M 4.5 ns after the step and t1 fell just after the latch closed.
+- Fix: the bottom four tails went from 30 uA to 40 uA and the top three from 60 uA to 50 uA, 310 uA in all as before. The step bench then read 0 errors at all four corners.
+
+## late_move is still missed
+
+- Seen: decide_ns of 13.7 ns (first cut), 7.1 ns (small squarer) and 6.7 ns (tail split), against a latch that closes 4.15 ns after the move.
+- Cause: at 10 mV of overdrive o slews 0.3 to 0.7 V on 2 to 4 uA, and the pull-up that holds V_M at V_o0 charges t on about 3 uA, so the squarer alone takes near 2 ns. More pull-up current needs a proportionally larger stack and adds to C_o. Moving all seven tails to 50 uA (350 uA, over the ceiling) still gave 6.1 ns.
+- Fix: none yet. The row stays on the pending list with its figures.
 
 ## Longer top pairs left the tails without headroom
 
 - Seen: pairs of comparators 5 to 7 at 24/1 gave MT a margin of -18 mV at ss_cold.
 - Cause: a longer pair has a larger V_SG at ss_cold, and the tail node then leaves MT no room.
-- Fix: those pairs stay at 0.75 um, and the bias unit went from 16/0.5 to 32/0.5 to lower V_DSsat. The margin of MT at ss_cold is 28 mV, still short of the 50 mV that the common-mode window wants.
+- Fix: those pairs stay short (now 20/0.5), and the bias unit went from 16/0.5 to 32/0.5 to lower V_DSsat. The margin of MT at ss_cold is now about 90 mV.
 
 ## Bench and tool traps
 

@@ -1,0 +1,78 @@
+# Notfa
+
+Notfa is a 3-bit, 100 MS/s flash converter on SKY130 for the fast transient path of a digitally controlled buck regulator.
+It converts its input between the references vrn = 0.3 V and vrp = 0.9 V in 75 mV steps, once per clock, and hands the controller a binary code half a clock after the input is taken.
+Every circuit is hand-written SPICE at transistor level on the kit's nfet_01v8, pfet_01v8 and pfet_01v8_lvt, with the latches and encoder from sky130_fd_sc_hd.
+
+```
+ vrp ─┬─ R8 ─ tap7 ─ R7 ─ ... ─ tap1 ─ R1 ─┬─ vrn          shorted dummy unit at each end
+      │         │                    │
+ vin ─┴─── comparator 7 ─ o7 ─ squarer 7 ─ t7      ...      comparator 1 ─ o1 ─ squarer 1 ─ t1
+ bn  ─── MB (bias unit) ─ vb ─ tails of the seven comparators
+                                   notfa_core
+ ────────────────────────────────────────────────────────────────────────────────────────────
+ t7..t1 ─ buf_1 ─ dlxtp_1 latches ─ q7..q1 ─ and2b_1 one-hot ─ or4_1 ─ b2 b1 b0
+ clk ─ clkbuf_2 ─ latch GATE                              sky130_fd_sc_hd cells
+```
+
+## Design
+
+Each comparator is a five-transistor amplifier with a pfet_01v8_lvt input pair (vin on MV, its tap on MR), an nfet_01v8 mirror load and a pfet_01v8 tail copied in 10 uA units from the bias device MB.
+The output o falls when vin rises above the tap.
+A NAND2 with both inputs on o squares it into t, which is 1 when vin is above the tap.
+
+The squarer is what sets the converter's systematic offset.
+Its nfet stack runs at the current density of the load ML, so its switching threshold V_M sits at the amplifier's balance output V_o0 and follows it over process and temperature.
+The pull-up is a pair of long lvt pfets, whose current at V_M changes only a few times over the corners, where a plain NAND of pfet_01v8 devices would change by two decades (doc/failures.md).
+
+The pair wells of comparators 1 to 4 are tied to vdd, where body effect lifts their tail nodes clear of V_o0 at ff_hot.
+Those of comparators 5 to 7 are tied to their own tail nodes, which leaves their tails headroom at ss_cold.
+The tails are 40 uA on the bottom four taps and 50 uA on the top three, 310 uA in all.
+
+### Changes from the published circuit
+
+- A pfet_01v8_lvt input pair in place of the NMOS pair, because an NMOS pair cannot bias at the 375 mV bottom tap when slow and cold.
+- Pair wells tied per tap, to keep every comparator inside its common-mode window.
+- A squarer whose nfet stack replicates the load's current density, in place of a plain logic NAND.
+- A buf_1 between each squarer and its latch.
+- A larger tail current than the published 10 uA, split between the taps.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vin | input | Converted input, 0.3 to 0.9 V |
+| vrp | input | Top of the ladder, 0.9 V |
+| vrn | input | Bottom of the ladder, 0.3 V |
+| bn | bias | Bias current of 10 uA, sunk from bn to ground |
+| clk | input | 100 MHz, 50 % duty. The latches follow while clk is high and hold from its falling edge |
+| b2 b1 b0 | output | Code, settling after the falling edge of clk and taken by the controller at the next rising edge |
+| vdd | supply | 1.8 V (1.71 to 1.89 V) |
+| vss | ground | |
+
+## Files
+
+| Path | Contents |
+|---|---|
+| spice/notfa_ladder.spice | Eight res_high_po units of 2 kohm and two shorted dummies |
+| spice/notfa_comparator.spice | The five-transistor comparator, sized per tap by its parameters |
+| spice/notfa_squarer.spice | The squaring NAND2 |
+| spice/notfa_core.spice | Bias, ladder, comparators, squarers and estimated wire loads |
+| spice/notfa.spice | The converter: core, buffers, latches and encoder |
+| benches/ | ngspice decks and the code reader benches/codes.tcl |
+| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| doc/ | The design review table and the design failures |
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs the SKY130 kit under $PDK_ROOT (sky130A), ngspice 45, tclsh 8.6, make, patch, and the sign-off command `signoff`.
+`signoff` judges every row of the specification; its last line is the verdict, and only SIGNOFF PASS is signed off.
+
+- `make` runs the main job: the eight clocked conversions at tt, which print the eight codes.
+- `make test` runs the project's own tests, then `signoff run` on each configuration in signoff/, prints the time of each bench, and prints signoff/pending.
+
+On a fresh machine `bash .ci/run` installs the Debian packages it needs and then calls `make test`.
