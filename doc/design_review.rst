@@ -17,7 +17,7 @@ The figures in the last column are produced by ``signoff run signoff/notfa.toml`
    * - R1
      - Tap 7 at ss_hot and ss_cold, vin from one LSB below to 10 mV above the tap, 4 ns before the falling edge. The pair's gm is lower than first assumed and o swings up to 0.85 V, so the decision takes 4.0 to 5.3 ns.
      - Blocks late_move
-     - A buf_1 after each squarer and a small squarer (about 17 fF on o). The tails were split 40 uA on the bottom four taps and 50 uA on the top three, because after a full-scale step the bottom taps must climb from 0 V. The row is still missed (decide_ns near 7 ns at tt) and stays pending.
+     - A buf_1 after each squarer and a small squarer (about 17 fF on o). The tails were split 50 uA on comparators 1, 2 and 5 to 7 and 40 uA on 3 and 4, because after a full-scale step the bottom taps must climb from 0 V. The row is still missed (decide_ns near 7 ns at tt) and stays pending.
      - ``decision`` prints decide_ns and, per tap, when vin reaches tap + 9 mV, when o crosses V_M, when t crosses vdd/2 and when GATE falls, at every corner.
    * - R2
      - Comparator 1 at ff_hot (1.89 V, 125 C). The lvt threshold falls by 0.3 V, the tail node sits close to V_o0, MV leaves saturation and t1 sticks high.
@@ -37,7 +37,7 @@ The figures in the last column are produced by ``signoff run signoff/notfa.toml`
    * - R5
      - The step bench at tt with 55 uA tails would draw 0.81 to 0.83 mW, and the power table did not add up.
      - Blocks power
-     - 310 uA of tail current in all (40 uA on each of the bottom four, 50 uA on the top three), under the 336 uA ceiling, and power defined as vdd's power plus the magnitudes at vrp and vrn.
+     - 330 uA of tail current in all (50 uA on comparators 1, 2 and 5 to 7, 40 uA on 3 and 4), under the 336 uA ceiling, and power defined as vdd's power plus the magnitudes at vrp and vrn.
      - ``step`` prints power_mw; row power at tt.
    * - R6
      - A 700-cycle transfer ramp at every corner, rerun by the model bench and a fault, needs 170 to 300 core-minutes against 240.

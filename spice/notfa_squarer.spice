@@ -8,10 +8,10 @@ xpa t o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.
 xpb t o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PULL-DOWN STACK
-* Two 4/0.15 in series, sized so that at the pull-up's current they run at the current density
-* of the load ML. V_M then sits near V_o0 and follows it over process and temperature.
-* Minimum length keeps the gate load on o near 10 fF.
-xna t o n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnb n o vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Two 6/0.15 in series, sized so that at the pull-up's current they run at the current density
+* of the load ML. V_M then sits within 40 mV of V_o0 and follows it over process and temperature.
+* Minimum length keeps the whole squarer near 20 fF on o.
+xna t o n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnb n o vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends notfa_squarer

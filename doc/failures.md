@@ -37,11 +37,18 @@ All figures are from the schematic, in ngspice runs of benches/headroom.sp and b
 
 - Seen: 49 codes wrong in 100 at ss_hot and ff_hot, every code 0 after a code 7 read as 1.
 - Cause: after the step down, o1 must climb from 0 V to V_M, about 0.7 V, on the overdrive of half an LSB, while the kickback of all seven pairs pulls tap1 down by 25 mV for about 2 ns. With 30 uA, o1 reached V_M 4.5 ns after the step and t1 fell just after the latch closed.
-- Fix: the bottom four tails went from 30 uA to 40 uA and the top three from 60 uA to 50 uA, 310 uA in all as before. The step bench then read 0 errors at all four corners.
+- Fix: the bottom four tails went from 30 uA to 40 uA and the top three from 60 uA to 50 uA, 310 uA in all as before. The step bench then read 0 errors at all four corners with its 20 ps time step, but 49 at ss_hot with 10 ps and with 40 ps, so the pass was a numerical accident on a knife edge.
+- Second fix: comparators 1 and 2 went to 50 uA, 330 uA in all against the 336 uA ceiling. The step bench reads 0 errors at all four corners with 10 ps and 40 ps steps, and power at tt is 0.70 mW.
+
+## Comparator 1 had 5.7 mV of offset at ff_hot
+
+- Seen: with a 4/0.15 stack the offset bench gave 1.6 mV at tt and 5.7 mV at ff_hot, where V_M sat 49 mV above V_o0 and A_v of comparator 1 fell to 9.
+- Cause: the stack at minimum length tracks V_o0 less closely than one at the load's length, and it was centred on tt.
+- Fix: a 6/0.15 stack, which puts V_M from 36 mV below V_o0 (ss_cold) to level with it (ff_hot). The largest nominal offset at any corner fell to 1.9 mV (ss_hot).
 
 ## late_move is still missed
 
-- Seen: decide_ns of 13.7 ns (first cut), 7.1 ns (small squarer) and 6.7 ns (tail split), against a latch that closes 4.15 ns after the move.
+- Seen: decide_ns of 13.7 ns (first cut), 7.1 ns (small squarer), 6.7 ns (tail split) and 8.2 ns (6/0.15 stack, V_M 14 mV below V_o0 at tt), against a latch that closes 4.15 ns after the move.
 - Cause: at 10 mV of overdrive o slews 0.3 to 0.7 V on 2 to 4 uA, and the pull-up that holds V_M at V_o0 charges t on about 3 uA, so the squarer alone takes near 2 ns. More pull-up current needs a proportionally larger stack and adds to C_o. Moving all seven tails to 50 uA (350 uA, over the ceiling) still gave 6.1 ns.
 - Fix: none yet. The row stays on the pending list with its figures.
 
