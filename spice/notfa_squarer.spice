@@ -8,10 +8,10 @@ xpa t o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.
 xpb t o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PULL-DOWN STACK
-* Two 6/0.15 in series, sized so that at the pull-up's current they run at the current density
-* of the load ML. V_M then sits within 40 mV of V_o0 and follows it over process and temperature.
+* Two 5.5/0.15 in series, sized so that at the pull-up's current they run at the current density
+* of the load ML. V_M then sits within 30 mV of V_o0 and follows it over process and temperature.
 * Minimum length keeps the whole squarer near 20 fF on o.
-xna t o n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xnb n o vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xna t o n vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xnb n o vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
 
 .ends notfa_squarer

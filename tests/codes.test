@@ -183,6 +183,7 @@ test conversion-centres {eight code centres read as 0 to 7} -body {
     list [codes $result] [dict get $result judged] [dict get $result errors]
 } -result {{0 1 2 3 4 5 6 7} 8 0}
 
+# codes_wrdata.txt is generated: ngspice -b codes_wrdata.cir, run in tests/cases, writes it.
 test conversion-ngspice {a table written by ngspice wrdata at vdd 1.71 V} -body {
     set channel [open [file join $cases codes_wrdata.txt]]
     set result [figures conversion [read $channel]]

@@ -44,7 +44,13 @@ All figures are from the schematic, in ngspice runs of benches/headroom.sp and b
 
 - Seen: with a 4/0.15 stack the offset bench gave 1.6 mV at tt and 5.7 mV at ff_hot, where V_M sat 49 mV above V_o0 and A_v of comparator 1 fell to 9.
 - Cause: the stack at minimum length tracks V_o0 less closely than one at the load's length, and it was centred on tt.
-- Fix: a 6/0.15 stack, which puts V_M from 36 mV below V_o0 (ss_cold) to level with it (ff_hot). The largest nominal offset at any corner fell to 1.9 mV (ss_hot).
+- Fix: a 5.5/0.15 stack, which puts V_M from 30 mV below V_o0 (ss_cold) to 20 mV above it (ff_hot). The largest nominal offset at any corner fell to 2.1 mV (ff_hot).
+
+## A 6/0.15 stack lost two codes at ss_cold
+
+- Seen: a 6/0.15 stack held every nominal offset under 1.9 mV, but the conversion bench read codes 3 and 4 one low at ss_cold in the full sign-off run, after trial runs had shown no error.
+- Cause: V_M sat 36 mV below V_o0 at ss_cold, so o of comparators 3 and 4 had further to fall on half an LSB of overdrive. The trial runs had been made on copies of the squarer without junction areas on the stack, which were faster than the real netlist.
+- Fix: the 5.5/0.15 stack, checked on the netlist as committed. Conversion reads 0 errors at all four corners with 10, 20 and 40 ps time steps, and the step bench with 20 ps at all corners and 10 ps at ss_cold, ss_hot and ff_hot.
 
 ## late_move is still missed
 
