@@ -17,7 +17,7 @@ The figures in the last column are produced by ``signoff run signoff/notfa.toml`
    * - R1
      - Tap 7 at ss_hot and ss_cold, vin from one LSB below to 10 mV above the tap, 4 ns before the falling edge. The pair's gm is lower than first assumed and o swings up to 0.85 V, so the decision takes 4.0 to 5.3 ns.
      - Blocks late_move
-     - A buf_1 after each squarer and a small squarer (about 17 fF on o). The tails were split 50 uA on comparators 1, 2 and 5 to 7 and 40 uA on 3 and 4, because after a full-scale step the bottom taps must climb from 0 V. The row is still missed (decide_ns near 7 ns at tt) and stays pending.
+     - A buf_1 after each squarer and a small squarer (about 17 fF on o). The tails were split 50 uA on comparators 1, 2 and 5 to 7 and 40 uA on 3 and 4, because after a full-scale step the bottom taps must climb from 0 V. The row is still missed (decide_ns 8.0 ns at tt) and stays pending.
      - ``decision`` prints decide_ns and, per tap, when vin reaches tap + 9 mV, when o crosses V_M, when t crosses vdd/2 and when GATE falls, at every corner.
    * - R2
      - Comparator 1 at ff_hot (1.89 V, 125 C). The lvt threshold falls by 0.3 V, the tail node sits close to V_o0, MV leaves saturation and t1 sticks high.

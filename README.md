@@ -66,7 +66,27 @@ The tails are 50 uA on comparators 1, 2 and 5 to 7 and 40 uA on 3 and 4, 330 uA 
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is drawn yet), in the run `signoff run signoff/notfa.toml` that `make test` makes at the corners tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C).
+Worst means the worst over those corners, and the sigma rows use 30 fixed-seed mismatch samples at each corner.
+
+| Row | Limit | Worst | At | Status |
+|---|---|---|---|---|
+| Conversion at tt (convert_tt) | 0 codes | 0 | tt | met |
+| Conversion at every corner (convert) | 0 codes | 0 | all | met |
+| Transitions on a 1 mV per conversion ramp | 0.2 LSB | 0.045 LSB | ss_cold | met |
+| Offset sigma, comparators 1 to 7 | 10 mV | 4.4 to 7.2 mV | tt, ff_hot | met |
+| Full-scale step, 100 cycles | 0 codes | 0 | all | met |
+| Late move, 10 mV past each tap 4 ns before the falling edge | 0 codes | 7 | tt | missed, pending |
+| Power at tt and 100 MS/s | 0.8 mW | 0.696 mW | tt | met |
+| Largest nominal offset (systematic_offset) | 3 mV | 2.14 mV | ff_hot | met |
+| Largest abs(V_M - V_o0) (squarer_match) | 60 mV | 28 mV | ss_cold | met |
+| Model, logic and flow rows | | | | not built yet, pending |
+
+At tt the nominal offsets of the seven comparators are 0.09, 0.06, 0.20, 0.17, 0.07, 0.03 and 0.00 mV, and the transitions lie at 377.5, 452.5, 526.5, 601.5, 675.5, 750.5 and 824.5 mV.
+The late move is the open row.
+At tt the decision bench shows t crossing vdd/2 6.2 to 8.0 ns after the move (decide_ns = 8.0 ns), while the latch closes 4.15 ns after it.
+The comparator output o reaches V_M 3.8 to 5.8 ns after the move, and the squarer takes about 2 ns more to swing t (doc/failures.md).
+The list of open items is signoff/pending, which `make test` prints.
 
 ## Running it
 

@@ -1,13 +1,13 @@
 # Design failures
 
 Each entry is a failure met while the first transistor-level cut was brought up, with its cause and fix.
-All figures are from the schematic, in ngspice runs of benches/headroom.sp and benches/offset.sp unless another run is named.
+All figures are from the schematic. They come from `signoff sim` runs of single benches while the design moved, and the last figures of each entry from the sign-off run, as each entry says.
 
 ## Input pair at L = 0.35 um had almost no gain
 
 - Seen: A_v of 4 to 11 at tt over the seven comparators, and 0.6 for comparator 1 at ff_hot, where the offset bench showed -33 mV.
 - Cause: the pfet_01v8_lvt at 0.35 um has gm/gds near 11 at 15 uA. At ff_hot the lvt threshold falls by about 0.3 V, the tail node of comparator 1 sits only 75 mV above V_o0 and MV leaves saturation.
-- Fix: longer pairs, and narrower ones on the bottom taps so that V_SG and the tail node rise (now 16/0.75 for comparators 1 to 4 and 20/0.5 for 5 to 7). A_v is 15 to 22 at tt and at least 9 at ff_hot, and the MV margin of comparator 1 at ff_hot went from negative to about 100 mV.
+- Fix: longer pairs, and narrower ones on the bottom taps so that V_SG and the tail node rise (now 16/0.75 for comparators 1 to 4 and 20/0.5 for 5 to 7). In the sign-off run A_v is at least 14.7 at tt and 9.4 at ff_hot, and the MV margin of comparator 1 at ff_hot went from negative to 115 mV.
 
 ## A squarer with a pfet_01v8 pull-up missed V_o0 by up to 300 mV
 
@@ -54,7 +54,7 @@ All figures are from the schematic, in ngspice runs of benches/headroom.sp and b
 
 ## late_move is still missed
 
-- Seen: decide_ns of 13.7 ns (first cut), 7.1 ns (small squarer), 6.7 ns (tail split) and 8.2 ns (6/0.15 stack, V_M 14 mV below V_o0 at tt), against a latch that closes 4.15 ns after the move.
+- Seen: decide_ns of 13.7 ns (first cut), 7.1 ns (small squarer), 6.7 ns (tail split) 8.2 ns (6/0.15 stack, V_M 14 mV below V_o0 at tt) and 8.0 ns (5.5/0.15 stack, in the sign-off run), against a latch that closes 4.15 ns after the move.
 - Cause: at 10 mV of overdrive o slews 0.3 to 0.7 V on 2 to 4 uA, and the pull-up that holds V_M at V_o0 charges t on about 3 uA, so the squarer alone takes near 2 ns. More pull-up current needs a proportionally larger stack and adds to C_o. Moving all seven tails to 50 uA (350 uA, over the ceiling) still gave 6.1 ns.
 - Fix: none yet. The row stays on the pending list with its figures.
 
