@@ -32,6 +32,9 @@ The tails are 50 uA on comparators 1, 2 and 5 to 7 and 40 uA on 3 and 4, 330 uA 
 
 ### Changes from the published circuit
 
+The published circuit is the textbook 3-bit flash converter of the reference Flash ADC (3 bit), section Signal path, after Chan Carusone, Johns and Martin, Analog Integrated Circuit Design, 2nd ed., on Nyquist-rate flash converters.
+We changed it as follows.
+
 - A pfet_01v8_lvt input pair in place of the NMOS pair, because an NMOS pair cannot bias at the 375 mV bottom tap when slow and cold.
 - Pair wells tied per tap, to keep every comparator inside its common-mode window.
 - A squarer whose nfet stack replicates the load's current density, in place of a plain logic NAND.

@@ -19,7 +19,7 @@ All figures are from the schematic. They come from `signoff sim` runs of single 
 
 - Seen: with ML at 24/0.5 for 15 uA, a stack that matched its current density needed 7/0.5 devices, about 80 fF of gate on o.
 - Cause: the stack area grows with the load's width per microampere and with the square of its length.
-- Fix: a denser, shorter load (now 11.2/0.35 for 20 uA, V_o0 0.68 V at tt) and a stack at minimum length (4/0.15).
+- Fix: a denser, shorter load (now 11.2/0.35 for 20 uA, V_o0 0.68 V at tt) and a stack at minimum length (4/0.15, later 5.5/0.15).
 
 ## A matched squarer of 60 fF made the converter miss codes at tt
 
@@ -54,7 +54,7 @@ All figures are from the schematic. They come from `signoff sim` runs of single 
 
 ## late_move is still missed
 
-- Seen: decide_ns of 13.7 ns (first cut), 7.1 ns (small squarer), 6.7 ns (tail split) 8.2 ns (6/0.15 stack, V_M 14 mV below V_o0 at tt) and 8.0 ns (5.5/0.15 stack, in the sign-off run), against a latch that closes 4.15 ns after the move.
+- Seen: decide_ns of 13.7 ns (first cut), 7.1 ns (small squarer), 6.7 ns (tail split), 8.2 ns (6/0.15 stack, V_M 14 mV below V_o0 at tt) and 8.0 ns (5.5/0.15 stack, in the sign-off run), against a latch that closes 4.15 ns after the move.
 - Cause: at 10 mV of overdrive o slews 0.3 to 0.7 V on 2 to 4 uA, and the pull-up that holds V_M at V_o0 charges t on about 3 uA, so the squarer alone takes near 2 ns. More pull-up current needs a proportionally larger stack and adds to C_o. Moving all seven tails to 50 uA (350 uA, over the ceiling) still gave 6.1 ns.
 - Fix: none yet. The row stays on the pending list with its figures.
 
