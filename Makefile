@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all conversion test unit signoff pending clean
+.PHONY: all conversion test unit signoff pending crossings clean
 
 all: conversion
 
@@ -31,6 +31,16 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# CROSSINGS
+# Not run by CI: process against supply (the --at runs) and transistors against passives
+# (benches/crossings.toml), once before the corners are closed.
+crossings:
+	for bench in conversion offset headroom; do \
+		$(SIGNOFF) sim signoff/notfa.toml $$bench --corner ff_hot --at vdd=1.71 --samples 0 || exit 1; \
+		$(SIGNOFF) sim signoff/notfa.toml $$bench --corner ss_cold --at vdd=1.89 --samples 0 || exit 1; \
+		$(SIGNOFF) sim benches/crossings.toml $$bench || exit 1; \
+	done
 
 clean:
 	rm -rf build

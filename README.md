@@ -91,6 +91,9 @@ At tt the decision bench shows t crossing vdd/2 6.2 to 8.0 ns after the move (de
 The comparator output o reaches V_M 3.8 to 5.8 ns after the move, and the squarer takes about 2 ns more to swing t (doc/failures.md).
 The list of open items is signoff/pending, which `make test` prints.
 
+`make crossings` runs the conversion, offset and headroom benches once more, outside CI, at the crossings of the ranges: ff_hot at 1.71 V, ss_cold at 1.89 V, and ss_cold with low passives, ff_hot at 1.71 V with high passives and tt with high passives (benches/crossings.toml).
+In its last run on the schematic every conversion was right, the largest nominal offset was 1.46 mV (ss_cold, low passives), and the least MV margin (89 mV) and least A_v (8.8) were at ff_hot at 1.71 V.
+
 ## Running it
 
 The project needs the SKY130 kit under $PDK_ROOT (sky130A), ngspice 45, tclsh 8.6, make, patch, and the sign-off command `signoff`.
