@@ -29,6 +29,7 @@ The pair wells of comparators 1 to 4 are tied to vdd, where body effect lifts th
 Those of comparators 5 to 7 are tied to their own tail nodes, which leaves their tails headroom at ss_cold.
 The comparator therefore brings its tail node out as a port (vin tap vb well tail o vdd vss).
 The tails are 50 uA on comparators 1, 2 and 5 to 7 and 40 uA on 3 and 4, 330 uA in all.
+There is no feedback amplifier and no self-biased block, since the bias current comes from outside, so no stability or start-up check applies.
 
 ### Changes from the published circuit
 
