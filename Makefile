@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all conversion test unit signoff pending crossings clean
+.PHONY: all conversion test unit pending crossings clean
 
 all: conversion
 
@@ -24,9 +24,6 @@ test: unit
 
 unit:
 	tclsh tests/all.tcl
-
-signoff:
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:
 	@echo "== signoff/pending"

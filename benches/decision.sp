@@ -1,23 +1,6 @@
 Notfa decision: late input moves across each tap
 .include ../spice/notfa.spice
-
-.param vdd=1.8 vrp=0.9 vrn=0.3
-.param lsb={(vrp - vrn)/8}
-
-* SUPPLIES AND REFERENCES
-vdd vdd 0 {vdd}
-vss vss 0 0
-vrpsrc vrpin 0 {vrp}
-rrp vrpin vrp 50
-vrnsrc vrnin 0 {vrn}
-rrn vrnin vrn 50
-ibn bn 0 10u
-
-* CLOCK
-* Rises at 1 ns and falls at 6 ns in each 10 ns period. The latches start unknown and get a whole
-* high phase before the first conversion.
-vclksrc clkin 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
-rclk clkin clk 50
+.include fixture.spice
 
 * INPUT
 * Four cycles per tap k, each value held 10 ns: tap - 1 LSB, tap + 10 mV, tap + 1 LSB, tap - 10 mV.
@@ -31,12 +14,6 @@ bvin vinin 0 v = level(count(time) - 1) + (level(count(time)) - level(count(time
 rin vinin vin 500
 
 xdut vin vrp vrn bn clk b2 b1 b0 vdd vss notfa
-
-* REGISTERS
-vreg vreg 0 {vdd}
-xreg2 clk b2 vss vss vreg vreg r2 sky130_fd_sc_hd__dfxtp_1
-xreg1 clk b1 vss vss vreg vreg r1 sky130_fd_sc_hd__dfxtp_1
-xreg0 clk b0 vss vss vreg vreg r0 sky130_fd_sc_hd__dfxtp_1
 
 * SQUARER REPLICA
 vom om 0 0.6
