@@ -1,16 +1,30 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all conversion test unit pending crossings clean
+.PHONY: all conversion test unit layout picture pending crossings clean
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: conversion
 
 # MAIN JOB
-conversion:
+conversion: layout
 	$(SIGNOFF) sim signoff/notfa.toml conversion --corner tt
 
+# LAYOUT
+# Magic writes build/gds/notfa_core.gds and nothing outside build/.
+layout:
+	mkdir -p build/gds
+	$(MAGIC) layout/notfa_core.tcl </dev/null
+	test -s build/gds/notfa_core.gds
+
+# Magic plots in colour only on a real display, so the picture runs under Xvfb. Not run by CI.
+picture: layout
+	apt-get install -y -qq xvfb xauth netpbm >/dev/null
+	tclsh layout/picture.tcl build/gds/notfa_core.gds notfa_core doc/notfa_core.png 800
+
 # TESTS
-test: unit
+test: unit layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -30,14 +44,21 @@ pending:
 	@cat signoff/pending
 
 # CROSSINGS
-# Not run by CI: process against supply (the --at runs) and transistors against passives
-# (benches/crossings.toml), once before the corners are closed.
-crossings:
-	for bench in conversion offset headroom; do \
-		$(SIGNOFF) sim signoff/notfa.toml $$bench --corner ff_hot --at vdd=1.71 --samples 0 || exit 1; \
-		$(SIGNOFF) sim signoff/notfa.toml $$bench --corner ss_cold --at vdd=1.89 --samples 0 || exit 1; \
-		$(SIGNOFF) sim benches/crossings.toml $$bench || exit 1; \
-	done
+# Not run by CI: every transistor bench once at the crossings of process against supply (the
+# --at runs) and of transistors against passives (benches/crossings.toml), on the extracted core.
+# A failing run is reported and the others go on.
+CROSSING_BENCHES := conversion transfer step decision offset headroom
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),\
+	signoff/notfa.toml:$(bench):ff_hot:vdd=1.71 signoff/notfa.toml:$(bench):ss_cold:vdd=1.89 \
+	benches/crossings.toml:$(bench):ss_cold_res_low: benches/crossings.toml:$(bench):ff_hot_res_high: \
+	benches/crossings.toml:$(bench):tt_res_high:)
+
+crossings: layout
+	@mkdir -p build/crossings
+	@printf '%s\n' $(CROSSING_RUNS) | xargs -P 4 -I RUN sh -c '\
+		run=RUN; IFS=:; set -- $$run; out=build/crossings/$$2_$$3$${4:+_$${4#vdd=}}; \
+		if $(SIGNOFF) sim $$1 $$2 --corner $$3 $${4:+--at $$4} --samples 0 --out $$out > $$out.log 2>&1; \
+		then grep -E "^(row|$$2 )" $$out.log | cut -c1-400 | sed "s|^|$$3 $$4: |"; else echo "$$2 $$3 $$4: run failed, see $$out.log"; fi'
 
 clean:
 	rm -rf build

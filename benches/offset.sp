@@ -1,31 +1,6 @@
 Notfa offset: DC transfer of each comparator with its squarer
 .include ../spice/notfa.spice
-
-.param vdd=1.8 vrp=0.9 vrn=0.3
-
-* SUPPLIES AND REFERENCES
-vdd vdd 0 {vdd}
-vss vss 0 0
-vrpsrc vrpin 0 {vrp}
-rrp vrpin vrp 50
-vrnsrc vrnin 0 {vrn}
-rrn vrnin vrn 50
-ibn bn 0 10u
-
-* INPUT
-vinsrc vinin 0 {vrn}
-rin vinin vin 500
-
-xcore vin vrp vrn bn t1 t2 t3 t4 t5 t6 t7 vdd vss notfa_core
-
-* NEXT STAGE
-xbuf1 t1 vss vss vdd vdd d1 sky130_fd_sc_hd__buf_1
-xbuf2 t2 vss vss vdd vdd d2 sky130_fd_sc_hd__buf_1
-xbuf3 t3 vss vss vdd vdd d3 sky130_fd_sc_hd__buf_1
-xbuf4 t4 vss vss vdd vdd d4 sky130_fd_sc_hd__buf_1
-xbuf5 t5 vss vss vdd vdd d5 sky130_fd_sc_hd__buf_1
-xbuf6 t6 vss vss vdd vdd d6 sky130_fd_sc_hd__buf_1
-xbuf7 t7 vss vss vdd vdd d7 sky130_fd_sc_hd__buf_1
+.include core_fixture.spice
 
 .control
 save vin vdd

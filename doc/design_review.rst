@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by people who saw only the requirements and the plan.
-Each finding below is kept with the case that shows it, how severe it is, what was done, and the bench or run that covers it.
-The figures in the last column are produced by ``signoff run signoff/notfa.toml`` on the schematic.
+The plan was reviewed before design work from the requirements and the plan alone, by working concrete cases through it by hand at the worst corners (headroom, range, speed, power and CPU time) against the kit's model cards, mismatch coefficients and standard-cell Liberty.
+The first transistor-level cut was then read against the plan and its benches were run at tt and at two supply crossings, together with trial variants of the comparator and squarer.
+Findings R1 to R7 and S1 come from the plan, F1 to F6 from the first cut.
+Each finding is kept with the case that shows it, how severe it is, what was done, and the bench or run that covers it.
+The benches in the last column run in ``signoff run signoff/notfa.toml``, on the extracted core once it is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -54,3 +56,33 @@ The figures in the last column are produced by ``signoff run signoff/notfa.toml`
      - Erodes the design's main feature
      - Two project rows at every corner: the largest nominal offset of the seven comparators (at most 3 mV) and the largest abs(V_M - V_o0) (at most 60 mV).
      - Rows systematic_offset (``offset.worst_offset_mv``) and squarer_match (``headroom.worst_vm_gap_mv``) in signoff/notfa.toml.
+   * - F1
+     - The decision bench at tt gives decide_ns 8.0 ns (10.0 ns at ss_cold) against a latch that closes 4.15 ns after the move, with every code wrong at every corner. The comparator and squarer, as two single-pole stages, need about four times their GBW product to build a gain of 90 in time at ss_cold.
+     - Blocks late_move
+     - None within the architecture at 0.8 mW. The row stays pending with its best figure, and doc/late_move.md gives the gain-bandwidth analysis with the measured figures per tap. Three attempts are recorded in doc/late_move/.
+     - ``decision`` at every corner, and ``make overdrive``, which records the least overdrive latched right in 4 ns per corner and direction.
+   * - F2
+     - The late move was counted from the ideal tap of the sources. The ladder current through the 50 ohm reference resistors moves the pins by 1.9 mV, so the move went 8.6 mV past tap 1 and 11.4 mV past tap 7.
+     - Erodes the figure
+     - The decision bench takes its levels from the reference pins after an operating point.
+     - ``decision`` prints each tap's real overdrive at the falling edge in both directions.
+   * - F3
+     - Every downward late move is wrong at every corner, and no row holds the downward direction.
+     - Erodes the function
+     - errors_down stays printed, and the overdrive sweep records both directions.
+     - ``decision`` prints errors_down; ``make overdrive`` records both directions.
+   * - F4
+     - The squarer's comment claimed the stack runs at the load's current density, the notes gave the pull-up as 0.42/4, and an ideal-source check in the notes did not reproduce.
+     - Erodes trust in the notes
+     - Comments and doc/failures.md now say what the netlist does. The ideal-source check was rerun (-30, -3, -35 and -62 mV at tt, ss_cold, ss_hot and ff_hot). Two-in-series stacks at L = 0.18 were tried at four corners and tracked worse with the lvt pull-up (51 mV at ff_hot), so the 5.5/0.15 stack stays.
+     - ``headroom`` and ``offset`` at four corners, rows squarer_match and systematic_offset.
+   * - F5
+     - The review table said the plan was reviewed by people.
+     - Style
+     - The introduction above says how the plan was reviewed, without people or meetings.
+     - None needed.
+   * - F6
+     - The crossings ran conversion, offset and headroom only, and decision misses every code at both supply crossings.
+     - Erodes closure of the corners
+     - ``make crossings`` runs every transistor bench once at the crossings, on the extracted core, and the README records the results, failures too.
+     - ``make crossings``.

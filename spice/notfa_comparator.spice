@@ -25,7 +25,4 @@ xml d d vss vss sky130_fd_pr__nfet_01v8 w={wload} l=0.35 nf=4
 xmo o d vss vss sky130_fd_pr__nfet_01v8 w={wload} l=0.35 nf=4
 + ad={wload/2*0.29} as={wload*3/4*0.29} pd={4*(wload/4+0.29)} ps={6*(wload/4+0.29)}
 
-* WIRING
-cwd d vss 2f
-
 .ends notfa_comparator

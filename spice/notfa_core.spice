@@ -37,37 +37,4 @@ xs5 o5 t5 vdd vss notfa_squarer
 xs6 o6 t6 vdd vss notfa_squarer
 xs7 o7 t7 vdd vss notfa_squarer
 
-* ESTIMATED WIRING
-* vin and vb run the length of the bank; taps, tails, o and t are short local nets.
-cwvin vin vss 30f
-cwbn bn vss 20f
-cwtap1 tap1 vss 5f
-cwtap2 tap2 vss 5f
-cwtap3 tap3 vss 5f
-cwtap4 tap4 vss 5f
-cwtap5 tap5 vss 5f
-cwtap6 tap6 vss 5f
-cwtap7 tap7 vss 5f
-cwtail1 tail1 vss 3f
-cwtail2 tail2 vss 3f
-cwtail3 tail3 vss 3f
-cwtail4 tail4 vss 3f
-cwtail5 tail5 vss 3f
-cwtail6 tail6 vss 3f
-cwtail7 tail7 vss 3f
-cwo1 o1 vss 2f
-cwo2 o2 vss 2f
-cwo3 o3 vss 2f
-cwo4 o4 vss 2f
-cwo5 o5 vss 2f
-cwo6 o6 vss 2f
-cwo7 o7 vss 2f
-cwt1 t1 vss 3f
-cwt2 t2 vss 3f
-cwt3 t3 vss 3f
-cwt4 t4 vss 3f
-cwt5 t5 vss 3f
-cwt6 t6 vss 3f
-cwt7 t7 vss 3f
-
 .ends notfa_core

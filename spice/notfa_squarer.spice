@@ -8,9 +8,11 @@ xpa t o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.
 xpb t o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PULL-DOWN STACK
-* Two 5.5/0.15 in series, sized so that at the pull-up's current they run at the current density
-* of the load ML. V_M then sits within 30 mV of V_o0 and follows it over process and temperature.
-* Minimum length keeps the whole squarer near 20 fF on o.
+* Two 5.5/0.15 in series. The width puts V_M on V_o0 at tt. By W/L the stack is not a copy of
+* ML's density, and the match at tt leans on short-channel effects at minimum length. With the
+* lvt pull-up, V_M sits from 28 mV below V_o0 at ss_cold to 20 mV above it at ff_hot. A fixed
+* 3 uA in place of the pull-up leaves it 62 mV below at ff_hot, so the pull-up's own change over
+* the corners is part of the match. Minimum length keeps the whole squarer near 20 fF on o.
 xna t o n vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
 xnb n o vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
 

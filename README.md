@@ -22,7 +22,7 @@ The output o falls when vin rises above the tap.
 A NAND2 with both inputs on o squares it into t, which is 1 when vin is above the tap.
 
 The squarer is what sets the converter's systematic offset.
-Its nfet stack runs at the current density of the load ML, so its switching threshold V_M sits at the amplifier's balance output V_o0 and follows it over process and temperature.
+Its nfet stack is sized so that its switching threshold V_M sits at the amplifier's balance output V_o0 at tt, and with its pull-up it follows V_o0 within 30 mV over process and temperature.
 The pull-up is a pair of long lvt pfets, whose current at V_M changes only a few times over the corners, where a plain NAND of pfet_01v8 devices would change by two decades (doc/failures.md).
 
 The pair wells of comparators 1 to 4 are tied to vdd, where body effect lifts their tail nodes clear of V_o0 at ff_hot.
@@ -38,7 +38,7 @@ We changed it as follows.
 
 - A pfet_01v8_lvt input pair in place of the NMOS pair, because an NMOS pair cannot bias at the 375 mV bottom tap when slow and cold.
 - Pair wells tied per tap, to keep every comparator inside its common-mode window.
-- A squarer whose nfet stack replicates the load's current density, in place of a plain logic NAND.
+- A squarer whose switching threshold is centred on the comparator's balance output, in place of a plain logic NAND.
 - A buf_1 between each squarer and its latch.
 - A larger tail current than the published 10 uA, split between the taps.
 

@@ -13,7 +13,8 @@ All figures are from the schematic. They come from `signoff sim` runs of single 
 
 - Seen: V_M - V_o0 from -60 mV at ss_cold to +300 mV at ff_hot for pull-ups of 0.42/0.5 to 0.42/2.
 - Cause: at V_M the pfet_01v8 sits near its threshold, so its current changes by two decades between ss_cold at 1.71 V and ff_hot at 1.89 V, and the nfet stack must absorb it.
-- Fix: long pfet_01v8_lvt pull-ups (0.42/4), which are in strong inversion at V_M and change only a few times over corners. With an ideal current source in place of the pull-up, the stack alone tracked V_o0 within 10 mV over the four corners, so the remaining spread is the pull-up's.
+- Fix: long pfet_01v8_lvt pull-ups (now two 0.42/2 in parallel), which are in strong inversion at V_M and change only a few times over corners.
+- An earlier version of this note said that the stack alone, under an ideal current source, tracked V_o0 within 10 mV. That did not reproduce. With a fixed 3 uA in place of the pull-up and the 5.5/0.15 stack, the headroom bench gave V_M - V_o0 of -30 mV at tt, -3 mV at ss_cold, -35 mV at ss_hot and -62 mV at ff_hot (`signoff sim signoff/notfa.toml headroom` on a scratch copy with the pull-up replaced, schematic). The lvt pull-up's own change over the corners is therefore part of the match, and the committed squarer keeps V_M within 28 mV of V_o0 at every corner.
 
 ## The replica stack was too large at the first load density
 
@@ -57,6 +58,12 @@ All figures are from the schematic. They come from `signoff sim` runs of single 
 - Seen: decide_ns of 13.7 ns (first cut), 7.1 ns (small squarer), 6.7 ns (tail split), 8.2 ns (6/0.15 stack, V_M 14 mV below V_o0 at tt) and 8.0 ns (5.5/0.15 stack, in the sign-off run), against a latch that closes 4.15 ns after the move.
 - Cause: at 10 mV of overdrive o slews 0.3 to 0.7 V on 2 to 4 uA, and the pull-up that holds V_M at V_o0 charges t on about 3 uA, so the squarer alone takes near 2 ns. More pull-up current needs a proportionally larger stack and adds to C_o. Moving all seven tails to 50 uA (350 uA, over the ceiling) still gave 6.1 ns.
 - Fix: none yet. The row stays on the pending list with its figures.
+
+## A two-in-series stack at L = 0.18 tracked worse with the lvt pull-up
+
+- Seen: with 6.6/0.18 and 7.5/0.18 stacks, the largest abs(V_M - V_o0) was 51 and 44 mV at ff_hot and the largest nominal offset 6.0 and 4.9 mV there, against 20 mV and 2.1 mV for the committed 5.5/0.15 stack (headroom and offset benches at the four corners, schematic, scratch copies).
+- Cause: the longer stack tracks V_o0 better at a fixed current, but the lvt pull-up's current rises at ff_hot, and the 5.5/0.15 stack's short-channel behaviour is what balances that rise.
+- Fix: none taken. The 5.5/0.15 stack stays, and the layout draws it.
 
 ## Longer top pairs left the tails without headroom
 
