@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all conversion test unit layout picture pending crossings clean
+.PHONY: all conversion test unit layout picture pending crossings saturation chain overdrive clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -59,6 +59,35 @@ crossings: layout
 		run=RUN; IFS=:; set -- $$run; out=build/crossings/$$2_$$3$${4:+_$${4#vdd=}}; \
 		if $(SIGNOFF) sim $$1 $$2 --corner $$3 $${4:+--at $$4} --samples 0 --out $$out > $$out.log 2>&1; \
 		then grep -E "^(row|$$2 )" $$out.log | cut -c1-400 | sed "s|^|$$3 $$4: |"; else echo "$$2 $$3 $$4: run failed, see $$out.log"; fi'
+
+# SCHEMATIC ANALYSIS
+# Not run by CI: device probes need the schematic's device names, which extraction renumbers.
+saturation:
+	for corner in tt ss_cold ss_hot ff_hot; do \
+		$(SIGNOFF) sim benches/schematic.toml saturation --corner $$corner --schematic --out build/saturation/$$corner || exit 1; \
+	done
+
+chain:
+	for corner in tt ss_cold; do \
+		$(SIGNOFF) sim benches/schematic.toml chain --corner $$corner --schematic --out build/chain/$$corner || exit 1; \
+	done
+
+# OVERDRIVE SWEEP
+# Not run by CI: the decision bench at every corner and overdrive, two runs at a time. A run
+# whose row is missed exits non-zero, so its status is ignored here and overdrive.tcl judges
+# the logs, failing on any run that left none.
+OVERDRIVE_CORNERS := tt ss_cold ss_hot ff_hot
+OVERDRIVES := 0.01 0.015 0.02 0.03 0.04
+OVERDRIVE_RUNS := $(foreach corner,$(OVERDRIVE_CORNERS),$(foreach value,$(OVERDRIVES),build/overdrive/$(corner)/$(value)/sim.log))
+
+overdrive: layout
+	rm -rf build/overdrive
+	$(MAKE) --no-print-directory -j2 $(OVERDRIVE_RUNS)
+	tclsh scripts/overdrive.tcl build/overdrive "$(OVERDRIVE_CORNERS)" "$(OVERDRIVES)"
+
+build/overdrive/%/sim.log:
+	mkdir -p $(@D)
+	-$(SIGNOFF) sim signoff/notfa.toml decision --corner $(patsubst %/,%,$(dir $*)) --at overdrive=$(notdir $*) --out $(@D)/run > $@ 2>&1
 
 clean:
 	rm -rf build

@@ -1,0 +1,137 @@
+# Late move
+
+The row late_move asks that an input moving from one LSB below a tap to 10 mV past it, 4 ns before the falling edge of clk, be latched right.
+GATE falls 4.15 ns after the move at tt and 4.19 ns at ss_cold, and t must cross vdd/2 somewhat before that to pass buf_1 and meet the latch's setup.
+The row is missed at every corner, and within this architecture at 0.8 mW it is out of reach.
+This note gives the reason with figures from the schematic, the overdrive that each corner does latch in time, and the attempts that were made.
+
+## Gain and bandwidth of the chain
+
+From vin to the latch the signal passes two single-pole gain stages, the comparator (vin to o) and the squarer (o to t), and then buf_1 and the latch.
+Together they must build a gain of about 90, from 10 mV to a logic level.
+With stage gains g1 and g2 and gain-bandwidth products GBW1 and GBW2, the time for that is about
+
+    t = g1/(2 pi GBW1) + g2/(2 pi GBW2),   g1 g2 = 90
+
+which is least at sqrt(90)/(pi sqrt(GBW1 GBW2)).
+To this comes the settling of vin through the 500 ohm source and the 1 pF of the seven pairs, and the kick that the move gives the taps through the pairs.
+
+We measured each stage at its decision point, with vin set where t of that tap crosses vdd/2, so that the squarer sits at V_M.
+The runs are `make chain`, which runs `signoff sim benches/schematic.toml chain --schematic` at tt and at ss_cold on the schematic (benches/chain.sp).
+
+- gm is the gm of MV from the operating point.
+- C_o is the total capacitance on o, from the -3 dB point and the low-frequency value of the impedance seen by a small AC current into o.
+- A_v is o against vin - tap at 1 kHz, so the tap's own kick is part of the input.
+- GBW1 is gm/(2 pi C_o). The product A_v f_-3dB of the same response is given beside it as a check.
+- The squarer's gain and bandwidth are those of t against o, with its buf_1 and wiring as load.
+- Chain is the least time sqrt(90)/(pi sqrt(GBW1 GBW2)).
+
+At tt (schematic, `signoff sim benches/schematic.toml chain --corner tt --schematic`):
+
+| Tap | gm (uA/V) | C_o (fF) | A_v | GBW1 (GHz) | A_v f_-3dB (GHz) | Squarer gain | Squarer f_-3dB (MHz) | GBW2 (GHz) | Chain (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 252 | 205 | 18.4 | 0.196 | 0.192 | 83 | 25.9 | 2.15 | 4.66 |
+| 2 | 250 | 204 | 19.6 | 0.195 | 0.191 | 83 | 25.9 | 2.15 | 4.66 |
+| 3 | 196 | 195 | 21.0 | 0.160 | 0.157 | 83 | 25.9 | 2.15 | 5.15 |
+| 4 | 193 | 194 | 21.7 | 0.159 | 0.156 | 83 | 25.9 | 2.15 | 5.17 |
+| 5 | 253 | 209 | 14.7 | 0.192 | 0.187 | 83 | 25.9 | 2.15 | 4.70 |
+| 6 | 251 | 209 | 15.3 | 0.192 | 0.187 | 83 | 25.9 | 2.15 | 4.71 |
+| 7 | 249 | 208 | 15.7 | 0.191 | 0.187 | 83 | 25.9 | 2.15 | 4.72 |
+
+At ss_cold (schematic, `signoff sim benches/schematic.toml chain --corner ss_cold --schematic`):
+
+| Tap | gm (uA/V) | C_o (fF) | A_v | GBW1 (GHz) | A_v f_-3dB (GHz) | Squarer gain | Squarer f_-3dB (MHz) | GBW2 (GHz) | Chain (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 294 | 242 | 22.3 | 0.193 | 0.190 | 111 | 8.4 | 0.93 | 7.11 |
+| 2 | 289 | 245 | 22.8 | 0.188 | 0.185 | 111 | 8.4 | 0.93 | 7.21 |
+| 3 | 224 | 252 | 24.0 | 0.142 | 0.139 | 110 | 8.4 | 0.93 | 8.30 |
+| 4 | 220 | 252 | 24.3 | 0.139 | 0.137 | 111 | 8.4 | 0.93 | 8.39 |
+| 5 | 298 | 209 | 17.5 | 0.228 | 0.222 | 111 | 8.4 | 0.93 | 6.55 |
+| 6 | 295 | 215 | 17.9 | 0.218 | 0.213 | 111 | 8.4 | 0.93 | 6.69 |
+| 7 | 291 | 222 | 18.3 | 0.209 | 0.204 | 111 | 8.4 | 0.93 | 6.84 |
+
+The two columns for GBW1 agree within 3 %, so the comparator does behave as one pole on C_o.
+C_o is near 200 fF and not the 34 fF of the plan. We attribute the difference to the squarer, whose gain at V_M is 83 at tt and 110 at ss_cold, so that the gate-drain capacitance of its input devices appears on o multiplied by that gain.
+Away from V_M the squarer's gain and this part of C_o are far smaller.
+GBW1 hardly moves from tt to ss_cold, while the squarer's pole falls from 26 MHz to 8 MHz and its GBW from 2.15 to 0.93 GHz, which accounts for most of the longer chain at ss_cold.
+The chain alone takes 4.7 to 5.2 ns at tt and 6.6 to 8.4 ns at ss_cold, against the 4.15 and 4.19 ns before GATE falls.
+
+## Input settling and tap kick
+
+The decision bench (benches/decision.sp) counts every level from the reference pins, read from an operating point before the transient, and prints the real overdrive at the falling edge of GATE (vin - tap upward, tap - vin downward) for each tap.
+The figures below are from the schematic at 10 mV, in the runs `signoff sim signoff/notfa.toml decision --corner tt --at overdrive=0.01` and `--corner ss_cold --at overdrive=0.01` of the overdrive sweep.
+vin is the time from the start of the upward move to vin at tap + 9 mV, and the kick is the largest swing of the tap within 4 ns of the upward or downward move.
+
+| Tap | vin, tt (ns) | kick up, tt (mV) | kick down, tt (mV) | vin, ss_cold (ns) | kick up, ss_cold (mV) | kick down, ss_cold (mV) |
+|---|---|---|---|---|---|---|
+| 1 | 2.06 | 6.7 | 8.4 | 1.92 | 5.6 | 7.5 |
+| 2 | 1.95 | 11.2 | 13.6 | 1.80 | 9.4 | 11.9 |
+| 3 | 1.78 | 13.9 | 15.8 | 1.62 | 11.7 | 13.6 |
+| 4 | 1.59 | 14.7 | 16.9 | 1.40 | 12.3 | 14.7 |
+| 5 | 1.40 | 14.7 | 17.3 | 1.21 | 12.5 | 15.5 |
+| 6 | 1.15 | 13.5 | 15.3 | 0.91 | 11.5 | 13.7 |
+| 7 | 0.49 | 9.2 | 9.5 | 0.47 | 7.7 | 8.1 |
+
+The bottom taps see vin latest, because there vin lies below most of the other taps, whose input devices then carry their tail current and load vin with their whole gate capacitance.
+The middle taps are kicked most, up to 17 mV at tt, because the ladder's source resistance is highest there (4 kohm at tap 4).
+The kick has died out by the falling edge: the real overdrive at GATE is within 0.2 mV of 10 mV on every tap, so the moves are now counted from the taps as the judge counts them.
+
+The times to o at V_M and t at vdd/2 in the same runs (decide_ns 8.01 ns at tt and 9.98 ns at ss_cold):
+
+| Tap | o, tt (ns) | t, tt (ns) | o, ss_cold (ns) | t, ss_cold (ns) | Real overdrive up / down, tt (mV) | Real overdrive up / down, ss_cold (mV) |
+|---|---|---|---|---|---|---|
+| 1 | 3.73 | 5.77 | 4.18 | 8.01 | 10.02 / 10.10 | 10.01 / 10.06 |
+| 2 | 4.13 | 6.18 | 4.47 | 8.30 | 10.02 / 10.16 | 10.04 / 10.11 |
+| 3 | 5.32 | 7.49 | 5.57 | 9.59 | 10.05 / 10.19 | 10.06 / 10.11 |
+| 4 | 5.83 | 8.01 | 5.95 | 9.98 | 10.09 / 10.06 | 10.09 / 10.06 |
+| 5 | 3.89 | 5.98 | 4.22 | 8.22 | 10.11 / 10.13 | 10.11 / 10.12 |
+| 6 | 4.21 | 6.30 | 4.44 | 8.42 | 10.06 / 10.09 | 10.07 / 10.07 |
+| 7 | 4.49 | 6.57 | 4.65 | 8.63 | 10.02 / 10.03 | 10.02 / 10.02 |
+
+The chain estimate plus the vin time of tap 4 (5.17 + 1.59 = 6.8 ns at tt, 8.39 + 1.40 = 9.8 ns at ss_cold) is 1.2 ns short of its measured t at tt (8.0 ns) and within 0.2 ns of it at ss_cold (10.0 ns), so the small-signal figures account for most of the delay.
+
+## Overdrive that is latched
+
+`make overdrive` runs the decision bench at each corner at 10, 15, 20, 30 and 40 mV and records, per corner and direction, the least overdrive at which that overdrive and every larger one of the sweep read no wrong code.
+In its run on the schematic (`signoff sim signoff/notfa.toml decision --corner CORNER --at overdrive=VALUE`, two at a time, collected by scripts/overdrive.tcl):
+
+| Corner | Least overdrive upward | Least overdrive downward | Errors at 10 mV | Errors at 15 mV | Errors at 20 mV | Errors at 30 mV | Errors at 40 mV |
+|---|---|---|---|---|---|---|---|
+| tt | above 40 mV | 40 mV | 7 up, 7 down | 7 up, 7 down | 7 up, 7 down | 3 up, 4 down | 1 up, 0 down |
+| ss_cold | above 40 mV | 40 mV | 7 up, 7 down | 7 up, 7 down | 7 up, 7 down | 7 up, 2 down | 7 up, 0 down |
+| ss_hot | above 40 mV | above 40 mV | 7 up, 7 down | 7 up, 7 down | 7 up, 7 down | 7 up, 7 down | 6 up, 2 down |
+| ff_hot | 30 mV | above 40 mV | 6 up, 7 down | 3 up, 7 down | 2 up, 7 down | 0 up, 7 down | 0 up, 2 down |
+
+Only ff_hot latches upward moves within the sweep (from 30 mV), and only tt and ss_cold latch downward ones (at 40 mV).
+We take the difference between the directions to come from the place of V_M against V_o0, which the design failures give as 30 mV below it at ss_cold and 20 mV above it at ff_hot. Where V_M is lower, o has further to fall on an upward move, and where it is higher, further to rise on a downward one.
+
+## Recorded attempts
+
+The design failures, in their entry late_move is still missed, record five decide_ns figures at tt from the decision bench as it then was: 13.7 ns (first cut), 7.1 ns (small squarer), 6.7 ns (tail split), 8.2 ns (6/0.15 stack) and 8.0 ns (5.5/0.15 stack, the sign-off run), and 6.1 ns with all seven tails at 50 uA.
+Three attempts were run again on today's bench, at tt and ss_cold on the schematic, each from a scratch copy of the committed tree:
+
+| Attempt | Change | decide_ns, tt | decide_ns, ss_cold | errors / errors_down |
+|---|---|---|---|---|
+| late_move, attempt 1 | The netlists of commit 88dab24 (the first tail split) | 6.70 ns | 8.63 ns | 7 / 7 at both |
+| late_move, attempt 2 | Short and wide pairs at the same gate area | 6.06 ns | 8.21 ns | 7 / 7 at both |
+| late_move, attempt 3 | All seven tails at 50 uA (350 uA) | 7.10 ns | 9.00 ns | 7 / 7 at both |
+
+The design as committed gives 8.01 ns at tt and 9.98 ns at ss_cold on the same bench.
+None of the attempts brings a single tap under GATE at ss_cold.
+
+## Trials of the design review
+
+The design review of the first cut, finding F1, records trials made outside the project, which we have not rerun: "Trials of a current-limited squarer at 2.5, 5 and 10 uA, halved pairs, 350 uA of tails, short and wide pairs at the same area (L = 0.35 to 0.5), faster squarers re-centred on V_o0, and a 0.5 pF capacitor on every tap, reached at best 5.26 ns at tt and 7.76 ns at ss_cold, and the best of them broke the 3 mV systematic offset row at ff_hot (4.4 mV, A_v 4.5). At tt that variant latched 30 mV right both ways in 4 ns, and 20 mV upward only."
+
+## What 4 ns would need
+
+At ss_cold the gain must be built in about 2.5 ns, the 4.19 ns to GATE less 1.4 ns of vin settling on tap 4 and the latch's setup.
+Since the chain time scales as 1 / sqrt(GBW1 GBW2), our figures (8.4 ns on tap 4) ask for about ten times the GBW product, and the review's estimate from 0.7 and 0.8 GHz asks for about four times.
+Either is out of reach here.
+
+- More tail current raises GBW1 at best in proportion, and 330 of the 336 uA that 0.8 mW allows are already spent (attempt 3 adds 20 uA for under 1 ns).
+- A faster squarer lowers its gain or moves V_M off V_o0, which the squarer_match and systematic_offset rows hold (the design failures, entry on the fast squarer that sat 100 mV above V_o0).
+- A wider pair adds to C_o and to the load on vin in the same measure as to gm.
+
+Meeting the row needs a different comparator, for example a preamplifier of modest gain followed by a regenerative latch clocked from GATE, whose positive feedback builds the gain exponentially with a time constant of tens of picoseconds.
+That is a change of architecture, with its own design review.
