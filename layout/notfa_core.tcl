@@ -147,8 +147,14 @@ proc pfet_units {name x fingers} {
 proc slice {name units wpair lpair wload well} {
     global plan
     start_cell $name
-    set width $plan(slice_width)
-    set xc $plan(pair_x)
+    # A tail of more than five units widens the slice. Pair, load and squarer move right with the
+    # extra width, so that the squarer's vdd riser stays clear of the tail's drain strap.
+    set width [expr {max($plan(slice_width), ceil(2 * (2 * $units * 0.79 + 1.1) * 2) / 2.0)}]
+    set shift [expr {$width - $plan(slice_width)}]
+    set xc [expr {$plan(pair_x) + $shift}]
+    foreach key {pull_x stack_a stack_b t_x vdd_x o_jog} {
+        set at($key) [expr {$plan($key) + $shift}]
+    }
     shared_lines $width
 
     # TAIL DEVICE
@@ -256,51 +262,51 @@ proc slice {name units wpair lpair wload well} {
 
     # SQUARER
     # The pull-up pair is turned so that its gates face o and its drain row faces the t stub.
-    set pull_x $plan(pull_x)
+    set pull_x $at(pull_x)
     set pull_y $plan(pull_y)
     place_device sky130_fd_pr__pfet_01v8_lvt pull $pull_x $pull_y 1 w 0.42 l 2 nf 2 topc 1 botc 0
     foreach y [list [expr {$pull_y - 2.29}] [expr {$pull_y + 2.29}]] {
-        paint_rect metal1 [expr {$pull_x - 0.03}] [expr {$y - 0.115}] [expr {$plan(vdd_x) + 0.2}] [expr {$y + 0.115}]
+        paint_rect metal1 [expr {$pull_x - 0.03}] [expr {$y - 0.115}] [expr {$at(vdd_x) + 0.2}] [expr {$y + 0.115}]
         paint_contact mcon [expr {$pull_x + 0.865}] $y
     }
-    paint_rect metal1 [expr {$plan(vdd_x) - 0.2}] [expr {$pull_y - 2.405}] [expr {$plan(vdd_x) + 0.2}] [expr {$pull_y + 2.405}]
-    paint_contact via1 $plan(vdd_x) [expr {$pull_y + 2.29}]
-    paint_rect metal2 [expr {$plan(vdd_x) - 0.2}] [expr {$pull_y + 2.29}] [expr {$plan(vdd_x) + 0.2}] $plan(height)
-    paint_contact via1 $plan(vdd_x) [expr {($plan(vdd_bottom) + $plan(height)) / 2.0}]
-    paint_rect metal1 [expr {$pull_x - 0.03}] [expr {$pull_y - 0.115}] [expr {$plan(t_x) + 0.16}] [expr {$pull_y + 0.115}]
-    paint_contact via1 $plan(t_x) $pull_y
-    paint_rect metal2 [expr {$plan(t_x) - 0.15}] 0 [expr {$plan(t_x) + 0.15}] $pull_y
+    paint_rect metal1 [expr {$at(vdd_x) - 0.2}] [expr {$pull_y - 2.405}] [expr {$at(vdd_x) + 0.2}] [expr {$pull_y + 2.405}]
+    paint_contact via1 $at(vdd_x) [expr {$pull_y + 2.29}]
+    paint_rect metal2 [expr {$at(vdd_x) - 0.2}] [expr {$pull_y + 2.29}] [expr {$at(vdd_x) + 0.2}] $plan(height)
+    paint_contact via1 $at(vdd_x) [expr {($plan(vdd_bottom) + $plan(height)) / 2.0}]
+    paint_rect metal1 [expr {$pull_x - 0.03}] [expr {$pull_y - 0.115}] [expr {$at(t_x) + 0.16}] [expr {$pull_y + 0.115}]
+    paint_contact via1 $at(t_x) $pull_y
+    paint_rect metal2 [expr {$at(t_x) - 0.15}] 0 [expr {$at(t_x) + 0.15}] $pull_y
 
     set stack_y $plan(stack_y)
-    foreach {name x} [list nand_a $plan(stack_a) nand_b $plan(stack_b)] {
-        place_device sky130_fd_pr__nfet_01v8 $name $x $stack_y 0 w 5.5 l 0.15 nf 1 topc 1 botc 0
+    foreach {device x} [list nand_a $at(stack_a) nand_b $at(stack_b)] {
+        place_device sky130_fd_pr__nfet_01v8 $device $x $stack_y 0 w 5.5 l 0.15 nf 1 topc 1 botc 0
     }
     set stack_bottom [expr {$stack_y - 2.905}]
     set stack_pad [expr {$stack_y + 2.87}]
-    set vss_stripe [expr {$plan(stack_b) - 0.22}]
+    set vss_stripe [expr {$at(stack_b) - 0.22}]
     paint_rect metal1 [expr {$vss_stripe - 0.115}] $plan(vss_top) [expr {$vss_stripe + 0.115}] $stack_bottom
     paint_contact mcon $vss_stripe $plan(load_ring)
-    set ring_tie [expr {$plan(stack_a) + 0.55}]
+    set ring_tie [expr {$at(stack_a) + 0.55}]
     paint_rect metal1 [expr {$ring_tie - 0.115}] $plan(vss_top) [expr {$ring_tie + 0.115}] [expr {$plan(load_ring) + 0.145}]
     paint_contact mcon $ring_tie $plan(load_ring)
-    set n_left [expr {$plan(stack_b) + 0.22}]
-    set n_right [expr {$plan(stack_a) - 0.22}]
+    set n_left [expr {$at(stack_b) + 0.22}]
+    set n_right [expr {$at(stack_a) - 0.22}]
     paint_rect metal1 [expr {$n_left - 0.115}] 1.06 [expr {$n_right + 0.115}] 1.29
     foreach x [list $n_left $n_right] {
         paint_rect metal1 [expr {$x - 0.115}] 1.06 [expr {$x + 0.115}] $stack_bottom
     }
-    paint_contact via1 $plan(t_x) $stack_y
+    paint_contact via1 $at(t_x) $stack_y
 
     # OUTPUT NODE
-    set jog $plan(o_jog)
+    set jog $at(o_jog)
     paint_contact via1 $xc $plan(o_run)
     paint_rect metal1 [expr {$xc - 0.16}] [expr {$plan(o_run) - 0.115}] [expr {$jog + 0.115}] [expr {$plan(o_run) + 0.115}]
     paint_rect metal1 [expr {$jog - 0.115}] [expr {$plan(o_run) - 0.115}] [expr {$jog + 0.115}] [expr {$stack_pad + 0.115}]
-    paint_rect metal1 [expr {$jog - 0.115}] [expr {$stack_pad - 0.115}] [expr {$plan(stack_a) + 0.145}] [expr {$stack_pad + 0.115}]
+    paint_rect metal1 [expr {$jog - 0.115}] [expr {$stack_pad - 0.115}] [expr {$at(stack_a) + 0.145}] [expr {$stack_pad + 0.115}]
     paint_rect metal1 [expr {$pull_x - 0.465}] [expr {$stack_pad - 0.115}] [expr {$pull_x - 0.235}] [expr {$pull_y + 2.125}]
 
     paint_cuts
-    return $name
+    return [list $width $shift]
 }
 
 # BIAS UNIT
@@ -320,36 +326,45 @@ proc bias {} {
 }
 
 # BANK
+# Comparator k: tail units of 10 uA, pair width and length, load width, pair well
+set comparators {
+    1 {5 20 0.75 14 vdd}
+    2 {5 20 0.75 14 vdd}
+    3 {4 16 0.75 11.2 vdd}
+    4 {4 16 0.75 11.2 vdd}
+    5 {5 20 0.5 14 tail}
+    6 {5 20 0.5 14 tail}
+    7 {5 20 0.5 14 tail}
+}
+
+# Slice k is drawn at slice_x(k), with its tap and t stubs at tap_x(k) and t_x(k).
 proc bank {} {
-    global plan
-    set cells [list [bias]]
-    lappend cells [slice notfa_slice_a 5 20 0.75 14 vdd]
-    lappend cells [slice notfa_slice_b 4 16 0.75 11.2 vdd]
-    lappend cells [slice notfa_slice_c 5 20 0.5 14 tail]
+    global plan comparators slice_x tap_x t_x
+    bias
+    set x $plan(bias_width)
+    foreach {k sizes} $comparators {
+        lassign [slice notfa_slice$k {*}$sizes] width shift
+        set slice_x($k) $x
+        set tap_x($k) [expr {$x + $plan(pair_x) + $shift}]
+        set t_x($k) [expr {$x + $plan(t_x) + $shift}]
+        set x [expr {$x + $width}]
+    }
+    set plan(bank_width) $x
+
     start_cell notfa_bank
-    set row {notfa_bias notfa_slice_a notfa_slice_a notfa_slice_b notfa_slice_b notfa_slice_c notfa_slice_c notfa_slice_c}
-    set x 0
-    set k 0
-    foreach cell $row {
-        box values [on_grid $x]um 0um [on_grid $x]um 0um
-        getcell $cell
-        if {$k == 0} {
-            identify bias
-        } else {
-            identify comparator$k
-        }
-        move to [on_grid $x]um 0um
+    box values 0 0 0 0
+    getcell notfa_bias
+    identify bias
+    move to 0um 0um
+    select clear
+    foreach {k sizes} $comparators {
+        box values 0 0 0 0
+        getcell notfa_slice$k
+        identify comparator$k
+        move to [on_grid $slice_x($k)]um 0um
         select clear
-        if {$k > 0} {
-            set t [expr {$x + $plan(t_x)}]
-            set tap [expr {$x + $plan(pair_x)}]
-            paint_label t$k metal2 [expr {$t - 0.1}] 0 [expr {$t + 0.1}] 0.2
-            paint_label tap$k metal4 [expr {$tap - 0.1}] [expr {$plan(height) - 0.2}] [expr {$tap + 0.1}] $plan(height)
-            set x [expr {$x + $plan(slice_width)}]
-        } else {
-            set x [expr {$x + $plan(bias_width)}]
-        }
-        incr k
+        paint_label t$k metal2 [expr {$t_x($k) - 0.1}] 0 [expr {$t_x($k) + 0.1}] 0.2
+        paint_label tap$k metal4 [expr {$tap_x($k) - 0.1}] [expr {$plan(height) - 0.2}] [expr {$tap_x($k) + 0.1}] $plan(height)
     }
     paint_label vin metal3 0.2 $plan(vin_bottom) 0.6 $plan(vin_top)
     paint_label vb metal1 0.2 $plan(vb_bottom) 0.6 $plan(vb_top)
@@ -476,7 +491,7 @@ proc ladder {} {
 # tap4 straight above its slice. The other taps fan out on met3 tracks in the channel between,
 # the outer taps on the higher tracks, so that no track crosses another tap's riser.
 proc core {} {
-    global plan
+    global plan tap_x t_x
     bank
     set stubs [ladder]
     start_cell notfa_core
@@ -490,7 +505,7 @@ proc core {} {
     set track_pitch 1.0
     set channel [expr {$plan(height) + 1.0}]
     set ladder_y [expr {$channel + 4 * $track_pitch + 0.2}]
-    set tap4 [expr {$plan(bias_width) + 3 * $plan(slice_width) + $plan(pair_x)}]
+    set tap4 $tap_x(4)
     box values 0 0 0 0
     getcell notfa_ladder
     identify ladder
@@ -508,7 +523,7 @@ proc core {} {
 
     # TAP ROUTES
     set left_edge -2.0
-    set right_edge [expr {$plan(bias_width) + 7 * $plan(slice_width) + 2.0}]
+    set right_edge [expr {$plan(bank_width) + 2.0}]
     set routes {tap4 0 tap3 0 tap5 0 tap2 1 tap6 1 tap1 2 tap7 2 vrn 3 vrp 3}
     foreach {net level} $routes {
         set y [expr {$channel + $level * $track_pitch}]
@@ -516,7 +531,7 @@ proc core {} {
         paint_rect metal2 [expr {$x - 0.2}] [expr {$y - 0.185}] [expr {$x + 0.2}] [expr {$ladder_y + 0.3}]
         paint_contact via2 $x $y
         if {[regexp {tap(\d)} $net -> k]} {
-            set end [expr {$plan(bias_width) + ($k - 1) * $plan(slice_width) + $plan(pair_x)}]
+            set end $tap_x($k)
             paint_rect metal4 [expr {$end - 0.2}] [expr {$plan(height) - 0.2}] [expr {$end + 0.2}] [expr {$y + 0.19}]
             paint_contact via3 $end $y
             box values [on_grid [expr {$end - 0.2}]]um [on_grid [expr {$y - 0.15}]]um [on_grid [expr {$end + 0.2}]]um [on_grid [expr {$y + 0.15}]]um
@@ -554,7 +569,7 @@ proc core {} {
     paint_label vrn metal3 [expr {$left_edge + 0.8}] [expr {$y - 0.2}] [expr {$left_edge + 1.4}] [expr {$y + 0.2}]
     paint_label bn metal1 0 $plan(vb_bottom) 0.4 $plan(vb_top)
     for {set k 1} {$k <= 7} {incr k} {
-        set x [expr {$plan(bias_width) + ($k - 1) * $plan(slice_width) + $plan(t_x)}]
+        set x $t_x($k)
         paint_label t$k metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.3
     }
     paint_label vdd metal1 0 $plan(vdd_bottom) 0.4 $plan(height)
