@@ -22,10 +22,11 @@ array set plan {
     o_run       6.3
     o_jog       12.865
     pull_x      15.15
-    pull_y      11.6
+    pull_y      9.8
     stack_a     16.0
     stack_b     13.9
-    stack_y     4.38
+    stack_y     4.53
+    stack_w     5.8
     t_x         16.22
     vdd_x       16.75
 }
@@ -231,27 +232,38 @@ proc slice {name units wpair lpair wload well} {
     }
 
     # MIRROR LOAD
-    # Finger order ML ML MO MO MO MO ML ML with vss on the five shared stripes.
-    set load_finger [expr {$wload / 4.0}]
+    # Four fingers a device in the order ML ML MO MO MO MO ML ML, or six with MO on three inner
+    # drains, and vss on every shared source stripe.
+    if {$wload > 14} {
+        set load_fingers 6
+        set roles {vss d vss o vss o vss o vss d vss d vss}
+    } else {
+        set load_fingers 4
+        set roles {vss d vss o vss o vss d vss}
+    }
+    set load_finger [expr {$wload / double($load_fingers)}]
     set load_y [expr {$plan(load_ring) + $load_finger / 2.0 + 0.63}]
-    place_device sky130_fd_pr__nfet_01v8 load $xc $load_y 0 w $load_finger l 0.35 nf 8 topc 1 botc 0
+    place_device sky130_fd_pr__nfet_01v8 load $xc $load_y 0 w $load_finger l 0.35 nf [expr {2 * $load_fingers}] topc 1 botc 0
     set load_bottom [expr {$load_y - $load_finger / 2.0 - 0.155}]
     set load_top [expr {$load_y + $load_finger / 2.0 - 0.155}]
     set load_pad [expr {$load_y + $load_finger / 2.0 + 0.12}]
     set load_strap(o) [expr {$load_top - 0.5}]
     set load_strap(d) [expr {$load_bottom + 0.5}]
-    set roles {vss d vss o vss o vss d vss}
-    for {set i 0} {$i <= 8} {incr i} {
-        set x [expr {$xc + ($i - 4) * 0.64}]
+    set o_stripes {}
+    for {set i 0} {$i <= 2 * $load_fingers} {incr i} {
+        set x [expr {$xc + ($i - $load_fingers) * 0.64}]
         set role [lindex $roles $i]
         if {$role eq "vss"} {
             paint_rect metal1 [expr {$x - 0.115}] $plan(vss_top) [expr {$x + 0.115}] $load_bottom
             paint_contact mcon $x $plan(load_ring)
         } else {
             paint_contact via1 $x $load_strap($role)
+            if {$role eq "o"} {lappend o_stripes $x}
         }
     }
-    paint_rect metal2 [expr {$xc - 0.8}] [expr {$load_strap(o) - 0.16}] [expr {$xc + 0.8}] [expr {$load_strap(o) + 0.16}]
+    set o_left [expr {min($xc - 0.8, [tcl::mathfunc::min {*}$o_stripes] - 0.16)}]
+    set o_right [expr {max($xc + 0.8, [tcl::mathfunc::max {*}$o_stripes] + 0.16)}]
+    paint_rect metal2 $o_left [expr {$load_strap(o) - 0.16}] $o_right [expr {$load_strap(o) + 0.16}]
     paint_rect metal2 [expr {$xc - $reach - 0.15}] [expr {$load_strap(d) - 0.16}] [expr {$xc + $reach + 0.15}] [expr {$load_strap(d) + 0.16}]
     paint_rect metal1 [expr {$xc - $reach - 0.16}] [expr {$load_pad - 0.115}] [expr {$xc + $reach + 0.16}] [expr {$load_pad + 0.115}]
     foreach x [list [expr {$xc - $reach}] [expr {$xc + $reach}]] {
@@ -261,28 +273,28 @@ proc slice {name units wpair lpair wload well} {
     paint_rect metal2 [expr {$xc - 0.15}] $load_strap(o) [expr {$xc + 0.15}] $strap(o)
 
     # SQUARER
-    # The pull-up pair is turned so that its gates face o and its drain row faces the t stub.
+    # The pull-up is turned so that its gate faces o, its source the vdd riser and its drain the t stub.
     set pull_x $at(pull_x)
     set pull_y $plan(pull_y)
-    place_device sky130_fd_pr__pfet_01v8_lvt pull $pull_x $pull_y 1 w 0.42 l 2 nf 2 topc 1 botc 0
-    foreach y [list [expr {$pull_y - 2.29}] [expr {$pull_y + 2.29}]] {
-        paint_rect metal1 [expr {$pull_x - 0.03}] [expr {$y - 0.115}] [expr {$at(vdd_x) + 0.2}] [expr {$y + 0.115}]
-        paint_contact mcon [expr {$pull_x + 0.865}] $y
-    }
-    paint_rect metal1 [expr {$at(vdd_x) - 0.2}] [expr {$pull_y - 2.405}] [expr {$at(vdd_x) + 0.2}] [expr {$pull_y + 2.405}]
-    paint_contact via1 $at(vdd_x) [expr {$pull_y + 2.29}]
-    paint_rect metal2 [expr {$at(vdd_x) - 0.2}] [expr {$pull_y + 2.29}] [expr {$at(vdd_x) + 0.2}] $plan(height)
+    set source_y [expr {$pull_y - 0.645}]
+    set drain_y [expr {$pull_y + 0.645}]
+    place_device sky130_fd_pr__pfet_01v8_lvt pull $pull_x $pull_y 1 w 0.42 l 1 nf 1 topc 1 botc 0
+    paint_rect metal1 [expr {$pull_x - 0.03}] [expr {$source_y - 0.115}] [expr {$at(vdd_x) + 0.2}] [expr {$source_y + 0.115}]
+    paint_contact mcon [expr {$pull_x + 0.865}] $source_y
+    paint_contact via1 $at(vdd_x) $source_y
+    paint_rect metal2 [expr {$at(vdd_x) - 0.2}] $source_y [expr {$at(vdd_x) + 0.2}] $plan(height)
     paint_contact via1 $at(vdd_x) [expr {($plan(vdd_bottom) + $plan(height)) / 2.0}]
-    paint_rect metal1 [expr {$pull_x - 0.03}] [expr {$pull_y - 0.115}] [expr {$at(t_x) + 0.16}] [expr {$pull_y + 0.115}]
-    paint_contact via1 $at(t_x) $pull_y
-    paint_rect metal2 [expr {$at(t_x) - 0.15}] 0 [expr {$at(t_x) + 0.15}] $pull_y
+    paint_rect metal1 [expr {$pull_x - 0.03}] [expr {$drain_y - 0.115}] [expr {$at(t_x) + 0.16}] [expr {$drain_y + 0.115}]
+    paint_contact via1 $at(t_x) $drain_y
+    paint_rect metal2 [expr {$at(t_x) - 0.15}] 0 [expr {$at(t_x) + 0.15}] $drain_y
 
     set stack_y $plan(stack_y)
+    set stack_w $plan(stack_w)
     foreach {device x} [list nand_a $at(stack_a) nand_b $at(stack_b)] {
-        place_device sky130_fd_pr__nfet_01v8 $device $x $stack_y 0 w 5.5 l 0.15 nf 1 topc 1 botc 0
+        place_device sky130_fd_pr__nfet_01v8 $device $x $stack_y 0 w $stack_w l 0.15 nf 1 topc 1 botc 0
     }
-    set stack_bottom [expr {$stack_y - 2.905}]
-    set stack_pad [expr {$stack_y + 2.87}]
+    set stack_bottom [expr {$stack_y - $stack_w / 2.0 - 0.155}]
+    set stack_pad [expr {$stack_y + $stack_w / 2.0 + 0.12}]
     set vss_stripe [expr {$at(stack_b) - 0.22}]
     paint_rect metal1 [expr {$vss_stripe - 0.115}] $plan(vss_top) [expr {$vss_stripe + 0.115}] $stack_bottom
     paint_contact mcon $vss_stripe $plan(load_ring)
@@ -303,7 +315,7 @@ proc slice {name units wpair lpair wload well} {
     paint_rect metal1 [expr {$xc - 0.16}] [expr {$plan(o_run) - 0.115}] [expr {$jog + 0.115}] [expr {$plan(o_run) + 0.115}]
     paint_rect metal1 [expr {$jog - 0.115}] [expr {$plan(o_run) - 0.115}] [expr {$jog + 0.115}] [expr {$stack_pad + 0.115}]
     paint_rect metal1 [expr {$jog - 0.115}] [expr {$stack_pad - 0.115}] [expr {$at(stack_a) + 0.145}] [expr {$stack_pad + 0.115}]
-    paint_rect metal1 [expr {$pull_x - 0.465}] [expr {$stack_pad - 0.115}] [expr {$pull_x - 0.235}] [expr {$pull_y + 2.125}]
+    paint_rect metal1 [expr {$pull_x - 0.465}] [expr {$stack_pad - 0.115}] [expr {$pull_x - 0.235}] [expr {$pull_y + 0.3}]
 
     paint_cuts
     return [list $width $shift]

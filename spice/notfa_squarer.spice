@@ -2,18 +2,19 @@
 .subckt notfa_squarer o t vdd vss
 
 * PULL-UP
-* Long lvt devices give about 3 uA at V_M. Their square-law current changes only a few times
-* from ss_cold to ff_hot, where a pfet_01v8 near its threshold changes by two decades.
-xpa t o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpb t o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* With both inputs on o the NAND's two parallel pull-ups act as one device, so they are drawn as
+* one 0.42/1 lvt pfet with the W/L of two 0.42/2. It gives about 3 uA at V_M with a quarter of
+* their gate area on o. Its square-law current changes only a few times from ss_cold to ff_hot,
+* where a pfet_01v8 near its threshold changes by two decades.
+xp t o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PULL-DOWN STACK
-* Two 5.5/0.15 in series. The width puts V_M on V_o0 at tt. By W/L the stack is not a copy of
+* Two 5.8/0.15 in series. The width puts V_M on V_o0 at tt. By W/L the stack is not a copy of
 * ML's density, and the match at tt leans on short-channel effects at minimum length. With the
-* lvt pull-up, V_M sits from 28 mV below V_o0 at ss_cold to 20 mV above it at ff_hot. A fixed
-* 3 uA in place of the pull-up leaves it 62 mV below at ff_hot, so the pull-up's own change over
-* the corners is part of the match. Minimum length keeps the whole squarer near 20 fF on o.
-xna t o n vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xnb n o vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
+* lvt pull-up, V_M sits from 28 mV below V_o0 at ss_cold to 17 mV above it at ff_hot. A fixed
+* 3 uA in place of the pull-up leaves it up to 62 mV off at ff_hot, so the pull-up's own change
+* over the corners is part of the match. Minimum length keeps the squarer's load on o small.
+xna t o n vss sky130_fd_pr__nfet_01v8 w=5.8 l=0.15 ad=1.682 as=1.682 pd=12.18 ps=12.18
+xnb n o vss vss sky130_fd_pr__nfet_01v8 w=5.8 l=0.15 ad=1.682 as=1.682 pd=12.18 ps=12.18
 
 .ends notfa_squarer
