@@ -184,7 +184,8 @@ proc slice {name units wpair lpair wload well} {
     for {set j 1} {$j <= 10} {incr j} {
         set gate($j) [expr {$xc + ($j - 5.5) * $pitch}]
     }
-    set reach $plan(drain_reach)
+    # The d straps reach past the load's outer stripes, which are wider apart on a six-finger load.
+    set reach [expr {$wload > 14 ? 4.3 : $plan(drain_reach)}]
     paint_rect metal2 [expr {$stripe(4) - 0.16}] [expr {$strap(o) - 0.16}] [expr {$stripe(6) + 0.16}] [expr {$strap(o) + 0.16}]
     paint_rect metal2 [expr {$xc - $reach - 0.15}] [expr {$strap(d) - 0.16}] [expr {$xc + $reach + 0.15}] [expr {$strap(d) + 0.16}]
     paint_rect metal2 [expr {$stripe(0) - 0.16}] [expr {$strap(tail) - 0.16}] [expr {$stripe(10) + 0.16}] [expr {$strap(tail) + 0.16}]
@@ -340,13 +341,13 @@ proc bias {} {
 # BANK
 # Comparator k: tail units of 10 uA, pair width and length, load width, pair well
 set comparators {
-    1 {5 20 0.75 14 vdd}
-    2 {5 20 0.75 14 vdd}
+    1 {6 20 0.75 16.8 vdd}
+    2 {4 16 0.75 11.2 vdd}
     3 {4 16 0.75 11.2 vdd}
     4 {4 16 0.75 11.2 vdd}
-    5 {5 20 0.5 14 tail}
-    6 {5 20 0.5 14 tail}
-    7 {5 20 0.5 14 tail}
+    5 {4 16 0.5 11.2 tail}
+    6 {4 16 0.5 11.2 tail}
+    7 {7 20 0.5 19.6 tail}
 }
 
 # Slice k is drawn at slice_x(k), with its tap and t stubs at tap_x(k) and t_x(k).
