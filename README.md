@@ -23,12 +23,12 @@ A NAND2 with both inputs on o squares it into t, which is 1 when vin is above th
 
 The squarer is what sets the converter's systematic offset.
 Its nfet stack is sized so that its switching threshold V_M sits at the amplifier's balance output V_o0 at tt, and with its pull-up it follows V_o0 within 30 mV over process and temperature.
-The pull-up is a pair of long lvt pfets, whose current at V_M changes only a few times over the corners, where a plain NAND of pfet_01v8 devices would change by two decades (doc/failures.md).
+The pull-up is a long lvt pfet, whose current at V_M changes only a few times over the corners, where a plain NAND of pfet_01v8 devices would change by two decades (doc/failures.md).
 
 The pair wells of comparators 1 to 4 are tied to vdd, where body effect lifts their tail nodes clear of V_o0 at ff_hot.
 Those of comparators 5 to 7 are tied to their own tail nodes, which leaves their tails headroom at ss_cold.
 The comparator therefore brings its tail node out as a port (vin tap vb well tail o vdd vss).
-The tails are 50 uA on comparators 1, 2 and 5 to 7 and 40 uA on 3 and 4, 330 uA in all.
+The tails are 60 uA on comparator 1, 70 uA on comparator 7 and 40 uA on 2 to 6, 330 uA in all, because after a full-scale step the end comparators must swing furthest on half an LSB of overdrive.
 There is no feedback amplifier and no self-biased block, since the bias current comes from outside, so no stability or start-up check applies.
 
 ### Changes from the published circuit
@@ -38,7 +38,7 @@ We changed it as follows.
 
 - A pfet_01v8_lvt input pair in place of the NMOS pair, because an NMOS pair cannot bias at the 375 mV bottom tap when slow and cold.
 - Pair wells tied per tap, to keep every comparator inside its common-mode window.
-- A squarer whose switching threshold is centred on the comparator's balance output, in place of a plain logic NAND.
+- A squarer whose switching threshold is centred on the comparator's balance output, in place of a plain logic NAND. With both inputs on o the NAND's two parallel pull-ups act as one device, so they are drawn as one lvt pfet of the same W/L, which puts a quarter of their gate capacitance on o.
 - A buf_1 between each squarer and its latch.
 - A larger tail current than the published 10 uA, split between the taps.
 
@@ -62,11 +62,24 @@ We changed it as follows.
 | spice/notfa_ladder.spice | Eight res_high_po units of 2 kohm and two shorted dummies |
 | spice/notfa_comparator.spice | The five-transistor comparator, sized per tap by its parameters |
 | spice/notfa_squarer.spice | The squaring NAND2 |
-| spice/notfa_core.spice | Bias, ladder, comparators, squarers and estimated wire loads |
+| spice/notfa_core.spice | Bias, ladder, comparators and squarers, the schematic that LVS compares with the layout |
 | spice/notfa.spice | The converter: core, buffers, latches and encoder |
-| benches/ | ngspice decks and the code reader benches/codes.tcl |
+| layout/notfa_core.tcl | The Magic script that draws notfa_core from the kit's device generators |
+| layout/picture.tcl | Draws doc/notfa_core.png from the layout (`make picture`) |
+| benches/ | ngspice decks, the code reader benches/codes.tcl, and configurations for the crossings and the schematic-only analysis |
+| scripts/overdrive.tcl | Collects the overdrive sweep of the decision bench (`make overdrive`) |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | The design review table and the design failures |
+| doc/ | The design review table, the design failures, the late-move note with its three recorded attempts, and the layout picture |
+
+## Layout
+
+layout/notfa_core.tcl draws notfa_core in Magic from the kit's device generators, and doc/notfa_core.png is its picture, made by layout/picture.tcl.
+The ladder's ten res_high_po strips lie side by side in one substrate ring, a shorted dummy at each end, above the comparator bank.
+The bank is a row of the bias unit MB and seven slices, each a comparator with its squarer, with vss, vb, vin (one met3 track for every pair) and vdd running the length of the row.
+Each input pair is common-centroid in the order dummy, MR, MR, MV, MV, MV, MV, MR, MR, dummy, and each mirror load is interdigitated.
+The taps come down from the ladder on met3 tracks in the channel between, with tap4 straight above its slice.
+signoff/notfa_core.toml checks the core alone (DRC with the kit's KLayout deck and Magic's rules, LVS with netgen, extraction of capacitance) and holds its nominal offset to 3 mV at every corner.
+Every row of signoff/notfa.toml simulates the extracted core.
 
 ## Results
 
@@ -97,10 +110,12 @@ In its last run on the schematic every conversion was right, the largest nominal
 
 ## Running it
 
-The project needs the SKY130 kit under $PDK_ROOT (sky130A), ngspice 45, tclsh 8.6, make, patch, and the sign-off command `signoff`.
+The project needs the SKY130 kit under $PDK_ROOT (sky130A), ngspice 45, Magic 8.3, netgen, KLayout, tclsh 8.6, make, patch, and the sign-off command `signoff`.
 `signoff` judges every row of the specification; its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 - `make` runs the main job: the eight clocked conversions at tt, which print the eight codes.
-- `make test` runs the project's own tests, then `signoff run` on each configuration in signoff/, prints the time of each bench, and prints signoff/pending.
+- `make layout` draws the core into build/gds/notfa_core.gds.
+- `make test` runs the project's own tests, draws the layout, then runs `signoff run` on each configuration in signoff/, prints the time of each bench, and prints signoff/pending.
+- `make crossings`, `make overdrive`, `make saturation` and `make chain` run the longer sweeps and the schematic-only analysis outside CI.
 
 On a fresh machine `bash .ci/run` installs the Debian packages it needs and then calls `make test`.

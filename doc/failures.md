@@ -1,7 +1,7 @@
 # Design failures
 
-Each entry is a failure met while the first transistor-level cut was brought up, with its cause and fix.
-All figures are from the schematic. They come from `signoff sim` runs of single benches while the design moved, and the last figures of each entry from the sign-off run, as each entry says.
+Each entry is a failure met while the converter was brought up, with its cause and fix.
+Figures are from the schematic unless an entry says the extracted core. They come from `signoff sim` runs of single benches while the design moved, and the last figures of each entry from the sign-off run, as each entry says.
 
 ## Input pair at L = 0.35 um had almost no gain
 
@@ -75,3 +75,18 @@ All figures are from the schematic. They come from `signoff sim` runs of single 
 
 - A DC sweep of the whole converter with its latches took 90 s for 2,800 points. The DC benches now drive notfa_core with a buf_1 on each t_k, its real next stage, and take 4 s.
 - In ngspice control loops, `$k` is not replaced inside a device name such as `@m.xcore.xc$k.xmv...`. Writing `{$k}` works.
+
+## Extraction broke the full-scale step
+
+- Seen: with the core drawn, the step bench read 99 wrong codes in 100 at ss_hot and 50 at ss_cold on the extracted core, where the schematic read none. A short step deck showed t7 rising 5.23 ns and t1 falling 5.31 ns after the step at ss_hot, against 3.97 and 4.35 ns on the schematic, and GATE falling 5.19 ns after it.
+- Cause: wiring on o. Magic extracts about 10 fF on each o, against the 2 fF the schematic estimated, spread over couplings to vss, tail, d, vin and vdd. Removing the o capacitors from the extracted netlist alone brought the times back to 4.41 and 4.63 ns. Each of the couplings to tail, d, vin and t was worth 0.1 to 0.16 ns, so no single wire was at fault.
+- First fix: the squarer's two parallel 0.42/2 lvt pull-ups, which act as one device with both NAND inputs on o, became one 0.42/1 of the same W/L, with a quarter of the gate area on o, and the stack went from 5.5 to 5.8 um to keep V_M centred. On the schematic this moved t7 and t1 at ss_hot to 3.39 and 3.67 ns. The largest nominal offset fell from 2.14 to 1.82 mV. The step then passed at ss_hot on the extracted core and still failed at ss_cold (t7 at 4.91 ns).
+- Second fix: the tails were split 60, 40, 40, 40, 40, 40 and 70 uA for comparators 1 to 7, still 330 uA in all, with every load at the same current density. t7 at ss_cold came to 4.59 ns, and the step bench read no wrong code at any corner on the extracted core (single runs of `signoff sim signoff/notfa.toml step --corner CORNER`).
+- Not taken, from runs of the schematic with wire loads estimated from the extraction: a squarer scaled up by a third (pull-up 0.42/0.75, stack 7.7 um) was 0.14 ns slower at ss_cold, because its larger input loads o. A ladder of 1 kohm units gained 0.1 to 0.18 ns for 45 uW.
+
+## Two codes wrong at ss_cold on the extracted core
+
+- Seen: after the tail split the conversion bench read codes 3 and 4 one low at ss_cold on the extracted core. A probe deck showed t3 and t4 crossing vdd/2 4.79 and 4.97 ns after the one-code move, and the buffered d3 and d4 at 5.05 and 5.23 ns, against GATE falling at 5.19 ns.
+- Cause: the squarer's output. o3 reaches V_M 2.67 ns after the move, and the lvt pull-up then charges t on a few microamperes at -40 C for another 2.1 ns. Comparators 3 and 4 run at 40 uA.
+- Fix: not yet. On the schematic with estimated wire loads, drawing the stack as one row of four fingers with t and n on shared stripes moved t3 and t4 0.18 ns earlier. That layout was not finished. The row convert stays open on the pending list with this figure.
+

@@ -4,6 +4,7 @@ The row late_move asks that an input moving from one LSB below a tap to 10 mV pa
 GATE falls 4.15 ns after the move at tt and 4.19 ns at ss_cold, and t must cross vdd/2 somewhat before that to pass buf_1 and meet the latch's setup.
 The row is missed at every corner, and within this architecture at 0.8 mW it is out of reach.
 This note gives the reason with figures from the schematic, the overdrive that each corner does latch in time, and the attempts that were made.
+All figures in this note come from the schematic as it stood before the core was drawn (squarer with two 0.42/2 pull-ups and a 5.5/0.15 stack, tails of 50 and 40 uA). The squarer and tail changes made for the extracted core (doc/failures.md) have not been run through the chain analysis or the overdrive sweep yet.
 
 ## Gain and bandwidth of the chain
 
