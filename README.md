@@ -83,30 +83,29 @@ Every row of signoff/notfa.toml simulates the extracted core.
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), in the run `signoff run signoff/notfa.toml` that `make test` makes at the corners tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C).
+The figures below come from the extracted core (Magic, capacitance only) with the kit cells as schematics, in the run `signoff run signoff/notfa.toml` that `make test` made on a clean clone at the corners tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C).
+signoff labels these rows "on the schematic" because the kit cells stay schematics; its netlist folder holds the extracted notfa_core that every row simulated.
 Worst means the worst over those corners, and the sigma rows use 30 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
 | Conversion at tt (convert_tt) | 0 codes | 0 | tt | met |
-| Conversion at every corner (convert) | 0 codes | 0 | all | met |
+| Conversion at every corner (convert) | 0 codes | 2 | ss_cold | missed, pending |
 | Transitions on a 1 mV per conversion ramp | 0.2 LSB | 0.045 LSB | ss_cold | met |
-| Offset sigma, comparators 1 to 7 | 10 mV | 4.4 to 7.2 mV | tt, ff_hot | met |
+| Offset sigma, comparators 1 to 7 | 10 mV | 4.6 to 8.2 mV | ff_hot, tt | met |
 | Full-scale step, 100 cycles | 0 codes | 0 | all | met |
-| Late move, 10 mV past each tap 4 ns before the falling edge | 0 codes | 7 | tt | missed, pending |
-| Power at tt and 100 MS/s | 0.8 mW | 0.696 mW | tt | met |
-| Largest nominal offset (systematic_offset) | 3 mV | 2.14 mV | ff_hot | met |
-| Largest abs(V_M - V_o0) (squarer_match) | 60 mV | 28 mV | ss_cold | met |
+| Late move, 10 mV past each tap 4 ns before the falling edge | 0 codes | 7 | tt | out of reach, pending |
+| Power at tt and 100 MS/s | 0.8 mW | 0.695 mW | tt | met |
+| Largest nominal offset (systematic_offset) | 3 mV | 1.79 mV | ss_cold | met |
+| Largest abs(V_M - V_o0) (squarer_match) | 60 mV | 32.6 mV | ss_cold | met |
+| Core alone: DRC, LVS, extraction, nominal offset (signoff/notfa_core.toml) | 3 mV | met | all | SIGNOFF PASS |
 | Model, logic and flow rows | | | | not built yet, pending |
 
-At tt the nominal offsets of the seven comparators are 0.09, 0.06, 0.20, 0.17, 0.07, 0.03 and 0.00 mV, and the transitions lie at 377.5, 452.5, 526.5, 601.5, 675.5, 750.5 and 824.5 mV.
-The late move is the open row.
-At tt the decision bench shows t crossing vdd/2 6.2 to 8.0 ns after the move (decide_ns = 8.0 ns), while the latch closes 4.15 ns after it.
-The comparator output o reaches V_M 3.8 to 5.8 ns after the move, and the squarer takes about 2 ns more to swing t (doc/failures.md).
+The drawn core is 6542 um2, and Magic extracts 750 fF of wiring in all, about 9 to 10 fF on each o and 40 fF on vin.
+Conversion at ss_cold reads codes 3 and 4 one low because t3 and t4 rise about 0.2 ns too late for the latch (doc/failures.md).
+The late move is out of reach within this architecture (doc/late_move.md). Its analysis and overdrive sweep were run on the schematic before the core was drawn, and `make overdrive` has not yet been run on the extracted core.
+`make crossings` now runs every transistor bench at the crossings on the extracted core, and it has not been run since the core was drawn. Its last run, on the schematic, found every conversion right.
 The list of open items is signoff/pending, which `make test` prints.
-
-`make crossings` runs the conversion, offset and headroom benches once more, outside CI, at the crossings of the ranges: ff_hot at 1.71 V, ss_cold at 1.89 V, and ss_cold with low passives, ff_hot at 1.71 V with high passives and tt with high passives (benches/crossings.toml).
-In its last run on the schematic every conversion was right, the largest nominal offset was 1.46 mV (ss_cold, low passives), and the least MV margin (89 mV) and least A_v (8.8) were at ff_hot at 1.71 V.
 
 ## Running it
 
