@@ -152,6 +152,7 @@ proc slice {name units wpair lpair wload well} {
     # extra width, so that the squarer's vdd riser stays clear of the tail's drain strap.
     set width [expr {max($plan(slice_width), ceil(2 * (2 * $units * 0.79 + 1.1) * 2) / 2.0)}]
     set shift [expr {$width - $plan(slice_width)}]
+    set load_fingers [expr {$wload > 14 ? 6 : 4}]
     set xc [expr {$plan(pair_x) + $shift}]
     foreach key {pull_x stack_a stack_b t_x vdd_x o_jog} {
         set at($key) [expr {$plan($key) + $shift}]
@@ -185,7 +186,7 @@ proc slice {name units wpair lpair wload well} {
         set gate($j) [expr {$xc + ($j - 5.5) * $pitch}]
     }
     # The d straps reach past the load's outer stripes, which are wider apart on a six-finger load.
-    set reach [expr {$wload > 14 ? 4.3 : $plan(drain_reach)}]
+    set reach [expr {$load_fingers == 6 ? 4.3 : $plan(drain_reach)}]
     paint_rect metal2 [expr {$stripe(4) - 0.16}] [expr {$strap(o) - 0.16}] [expr {$stripe(6) + 0.16}] [expr {$strap(o) + 0.16}]
     paint_rect metal2 [expr {$xc - $reach - 0.15}] [expr {$strap(d) - 0.16}] [expr {$xc + $reach + 0.15}] [expr {$strap(d) + 0.16}]
     paint_rect metal2 [expr {$stripe(0) - 0.16}] [expr {$strap(tail) - 0.16}] [expr {$stripe(10) + 0.16}] [expr {$strap(tail) + 0.16}]
@@ -235,11 +236,9 @@ proc slice {name units wpair lpair wload well} {
     # MIRROR LOAD
     # Four fingers a device in the order ML ML MO MO MO MO ML ML, or six with MO on three inner
     # drains, and vss on every shared source stripe.
-    if {$wload > 14} {
-        set load_fingers 6
+    if {$load_fingers == 6} {
         set roles {vss d vss o vss o vss o vss d vss d vss}
     } else {
-        set load_fingers 4
         set roles {vss d vss o vss o vss d vss}
     }
     set load_finger [expr {$wload / double($load_fingers)}]
