@@ -22,12 +22,12 @@ array set plan {
     o_run       6.3
     o_jog       12.865
     pull_x      15.15
-    pull_y      9.8
+    pull_y      7.6
     stack_a     16.0
     stack_b     13.9
-    stack_y     4.53
-    stack_w     5.8
-    t_x         16.22
+    stack_y     3.235
+    stack_finger 2.9
+    t_x         16.0
     vdd_x       16.75
 }
 
@@ -273,7 +273,7 @@ proc slice {name units wpair lpair wload well} {
     paint_rect metal2 [expr {$xc - 0.15}] $load_strap(o) [expr {$xc + 0.15}] $strap(o)
 
     # SQUARER
-    # The pull-up is turned so that its gate faces o, its source the vdd riser and its drain the t stub.
+    # The pull-up is turned so that its gate faces o, its source the vdd riser and its drain the t column.
     set pull_x $at(pull_x)
     set pull_y $plan(pull_y)
     set source_y [expr {$pull_y - 0.645}]
@@ -286,37 +286,51 @@ proc slice {name units wpair lpair wload well} {
     paint_contact via1 $at(vdd_x) [expr {($plan(vdd_bottom) + $plan(height)) / 2.0}]
     paint_rect metal1 [expr {$pull_x - 0.03}] [expr {$drain_y - 0.115}] [expr {$at(t_x) + 0.16}] [expr {$drain_y + 0.115}]
     paint_contact via1 $at(t_x) $drain_y
-    paint_rect metal2 [expr {$at(t_x) - 0.15}] 0 [expr {$at(t_x) + 0.15}] $drain_y
+    paint_rect metal2 [expr {$at(t_x) - 0.1}] 0 [expr {$at(t_x) + 0.1}] $drain_y
 
+    # Two fingers a device, stripes 0.48 apart: nand_b is vss n vss, nand_a is n t n, so t is one
+    # inner stripe. The generator puts the first finger's gate pad below and the second's above.
+    # The lower pads stay unused, widened to metal1's least area.
+    # The two rings share their middle side and sit on the load's ring line.
     set stack_y $plan(stack_y)
-    set stack_w $plan(stack_w)
+    set finger $plan(stack_finger)
     foreach {device x} [list nand_a $at(stack_a) nand_b $at(stack_b)] {
-        place_device sky130_fd_pr__nfet_01v8 $device $x $stack_y 0 w $stack_w l 0.15 nf 1 topc 1 botc 0
+        place_device sky130_fd_pr__nfet_01v8 $device $x $stack_y 0 w $finger l 0.15 nf 2 topc 0 botc 1
     }
-    set stack_bottom [expr {$stack_y - $stack_w / 2.0 - 0.155}]
-    set stack_pad [expr {$stack_y + $stack_w / 2.0 + 0.12}]
-    set vss_stripe [expr {$at(stack_b) - 0.22}]
-    paint_rect metal1 [expr {$vss_stripe - 0.115}] $plan(vss_top) [expr {$vss_stripe + 0.115}] $stack_bottom
-    paint_contact mcon $vss_stripe $plan(load_ring)
-    set ring_tie [expr {$at(stack_a) + 0.55}]
-    paint_rect metal1 [expr {$ring_tie - 0.115}] $plan(vss_top) [expr {$ring_tie + 0.115}] [expr {$plan(load_ring) + 0.145}]
-    paint_contact mcon $ring_tie $plan(load_ring)
-    set n_left [expr {$at(stack_b) + 0.22}]
-    set n_right [expr {$at(stack_a) - 0.22}]
-    paint_rect metal1 [expr {$n_left - 0.115}] 1.06 [expr {$n_right + 0.115}] 1.29
-    foreach x [list $n_left $n_right] {
-        paint_rect metal1 [expr {$x - 0.115}] 1.06 [expr {$x + 0.115}] $stack_bottom
+    # A poly bridge above the diffusion joins the first finger's gate to the second's pad, so that
+    # o reaches all four gates from above and needs no bar below the stack.
+    set pad_high [expr {$stack_y + $finger / 2.0 + 0.275}]
+    foreach x [list $at(stack_a) $at(stack_b)] {
+        paint_rect poly [expr {$x - 0.315}] [expr {$stack_y + $finger / 2.0 + 0.11}] [expr {$x + 0.155}] [expr {$stack_y + $finger / 2.0 + 0.27}]
+        paint_rect metal1 [expr {$x - 0.68}] [expr {$stack_y - $finger / 2.0 - 0.39}] [expr {$x - 0.095}] [expr {$stack_y - $finger / 2.0 - 0.16}]
     }
+    # The outer vss stripes of nand_b meet the ring on li; the ring meets the rail in two places.
+    foreach {outer ring} [list [expr {$at(stack_b) - 0.48}] [expr {$at(stack_b) - 1.05}] \
+                                [expr {$at(stack_b) + 0.48}] [expr {$at(stack_b) + 1.05}]] {
+        paint_rect locali [expr {min($outer, $ring)}] [expr {$stack_y - 0.085}] [expr {max($outer, $ring)}] [expr {$stack_y + 0.085}]
+    }
+    foreach x [list [expr {$at(stack_b) - 0.6}] [expr {$at(stack_a) + 0.55}]] {
+        paint_rect metal1 [expr {$x - 0.115}] $plan(vss_top) [expr {$x + 0.115}] [expr {$plan(load_ring) + 0.145}]
+        paint_contact mcon $x $plan(load_ring)
+    }
+    # n: the middle stripe of nand_b and the outer stripes of nand_a, joined on met3 under the stack's centre.
+    set n_y [expr {$stack_y - 0.9}]
+    set n_stripes [list $at(stack_b) [expr {$at(stack_a) - 0.48}] [expr {$at(stack_a) + 0.48}]]
+    foreach x $n_stripes {
+        paint_contact via1 $x $n_y
+        paint_contact via2 $x $n_y
+    }
+    paint_rect metal3 [expr {$at(stack_b) - 0.185}] [expr {$n_y - 0.185}] [expr {$at(stack_a) + 0.665}] [expr {$n_y + 0.185}]
     paint_contact via1 $at(t_x) $stack_y
 
     # OUTPUT NODE
+    # o comes down the jog to one bar over the gate pads, which also feeds the pull-up's gate riser.
     set jog $at(o_jog)
     paint_contact via1 $xc $plan(o_run)
     paint_rect metal1 [expr {$xc - 0.16}] [expr {$plan(o_run) - 0.115}] [expr {$jog + 0.115}] [expr {$plan(o_run) + 0.115}]
-    paint_rect metal1 [expr {$jog - 0.115}] [expr {$plan(o_run) - 0.115}] [expr {$jog + 0.115}] [expr {$stack_pad + 0.115}]
-    paint_rect metal1 [expr {$jog - 0.115}] [expr {$stack_pad - 0.115}] [expr {$at(stack_a) + 0.145}] [expr {$stack_pad + 0.115}]
-    paint_rect metal1 [expr {$pull_x - 0.465}] [expr {$stack_pad - 0.115}] [expr {$pull_x - 0.235}] [expr {$pull_y + 0.3}]
-
+    paint_rect metal1 [expr {$jog - 0.115}] [expr {$pad_high - 0.115}] [expr {$jog + 0.115}] [expr {$plan(o_run) + 0.115}]
+    paint_rect metal1 [expr {$jog - 0.115}] [expr {$pad_high - 0.115}] [expr {$at(stack_a) + 0.385}] [expr {$pad_high + 0.115}]
+    paint_rect metal1 [expr {$pull_x - 0.465}] [expr {$pad_high - 0.115}] [expr {$pull_x - 0.235}] [expr {$pull_y + 0.3}]
     paint_cuts
     return [list $width $shift]
 }
@@ -582,7 +596,7 @@ proc core {} {
     paint_label bn metal1 0 $plan(vb_bottom) 0.4 $plan(vb_top)
     for {set k 1} {$k <= 7} {incr k} {
         set x $t_x($k)
-        paint_label t$k metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.3
+        paint_label t$k metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.3
     }
     paint_label vdd metal1 0 $plan(vdd_bottom) 0.4 $plan(height)
     paint_label vss metal1 [expr {$left_edge - 0.2}] 0 [expr {$left_edge + 0.2}] $plan(vss_top)

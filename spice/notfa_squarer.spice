@@ -14,7 +14,9 @@ xp t o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.4
 * lvt pull-up, V_M sits from 28 mV below V_o0 at ss_cold to 17 mV above it at ff_hot. A fixed
 * 3 uA in place of the pull-up leaves it up to 62 mV off at ff_hot, so the pull-up's own change
 * over the corners is part of the match. Minimum length keeps the squarer's load on o small.
-xna t o n vss sky130_fd_pr__nfet_01v8 w=5.8 l=0.15 ad=1.682 as=1.682 pd=12.18 ps=12.18
-xnb n o vss vss sky130_fd_pr__nfet_01v8 w=5.8 l=0.15 ad=1.682 as=1.682 pd=12.18 ps=12.18
+* Each is two 2.9 um fingers: xna's drain is the one inner stripe, half the junction on t of a
+* single finger, since the pull-up charges t on a few microamperes when o falls (ss_cold).
+xna t o n vss sky130_fd_pr__nfet_01v8 w=5.8 l=0.15 nf=2 ad=0.957 as=1.798 pd=6.46 ps=12.84
+xnb n o vss vss sky130_fd_pr__nfet_01v8 w=5.8 l=0.15 nf=2 ad=0.957 as=1.798 pd=6.46 ps=12.84
 
 .ends notfa_squarer

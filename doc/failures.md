@@ -88,5 +88,5 @@ Figures are from the schematic unless an entry says the extracted core. They com
 
 - Seen: after the tail split the conversion bench read codes 3 and 4 one low at ss_cold on the extracted core. A probe deck showed t3 and t4 crossing vdd/2 4.79 and 4.97 ns after the one-code move, and the buffered d3 and d4 at 5.05 and 5.23 ns, against GATE falling at 5.19 ns.
 - Cause: the squarer's output. o3 reaches V_M 2.67 ns after the move, and the lvt pull-up then charges t on a few microamperes at -40 C for another 2.1 ns. Comparators 3 and 4 run at 40 uA.
-- Fix: not yet. On the schematic with estimated wire loads, drawing the stack as one row of four fingers with t and n on shared stripes moved t3 and t4 0.18 ns earlier. That layout was not finished. The row convert stays open on the pending list with this figure.
-
+- Tried on the schematic with the extracted wire loads copied in (probe deck, ss_cold): the stack's t junction halved moved d3 and d4 to 4.89 and 5.07 ns; that with the wire loads on t halved as well, to 4.67 and 4.83 ns; comparators 2 to 6 at 50 uA with 14 um loads, to 4.77 and 4.93 ns for 90 uW more.
+- Fix: the layout, at no power. The squarer's stack is drawn as two devices of two 2.9 um fingers, nand_b as vss n vss and nand_a as n t n, so t is one inner stripe with half the drain junction of a single finger. t leaves that stripe straight down on met2, the pull-up sits 2.2 um lower beside the shorter stack, and a poly bridge above each device joins its first finger's gate to the second's pad, so o feeds the four gates from one bar above the stack. Extracted wiring on t3 fell from 3.19 to 2.34 fF, and on o3 rose from 7.8 to 8.4 fF with the longer jog and the gate bar. The conversion bench then read no wrong code at ss_cold on the extracted core (`signoff sim signoff/notfa.toml conversion --corner ss_cold`). A first drawing with a second o bar below the stack, 9.0 fF on o, still read one code wrong there.
