@@ -56,7 +56,7 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),\
 crossings: layout
 	@mkdir -p build/crossings
 	@printf '%s\n' $(CROSSING_RUNS) | xargs -P 4 -I RUN sh -c '\
-		run=RUN; IFS=:; set -- $$run; out=build/crossings/$$2_$$3$${4:+_$${4#vdd=}}; \
+		run=RUN; IFS=:; set -- $$run; IFS=" "; out=build/crossings/$$2_$$3$${4:+_$${4#vdd=}}; \
 		if $(SIGNOFF) sim $$1 $$2 --corner $$3 $${4:+--at $$4} --samples 0 --out $$out > $$out.log 2>&1; \
 		then grep -E "^(row|$$2 )" $$out.log | cut -c1-400 | sed "s|^|$$3 $$4: |"; else echo "$$2 $$3 $$4: run failed, see $$out.log"; fi'
 

@@ -34,7 +34,7 @@ There is no feedback amplifier and no self-biased block, since the bias current 
 ### Changes from the published circuit
 
 The published circuit is the textbook 3-bit flash converter of the reference Flash ADC (3 bit), section Signal path, after Chan Carusone, Johns and Martin, Analog Integrated Circuit Design, 2nd ed., on Nyquist-rate flash converters.
-We changed it as follows.
+Notfa changes it as follows.
 
 - A pfet_01v8_lvt input pair in place of the NMOS pair, because an NMOS pair cannot bias at the 375 mV bottom tap when slow and cold.
 - Pair wells tied per tap, to keep every comparator inside its common-mode window.
@@ -77,6 +77,7 @@ layout/notfa_core.tcl draws notfa_core in Magic from the kit's device generators
 The ladder's ten res_high_po strips lie side by side in one substrate ring, a shorted dummy at each end, above the comparator bank.
 The bank is a row of the bias unit MB and seven slices, each a comparator with its squarer, with vss, vb, vin (one met3 track for every pair) and vdd running the length of the row.
 Each input pair is common-centroid in the order dummy, MR, MR, MV, MV, MV, MV, MR, MR, dummy, and each mirror load is interdigitated.
+The squarer's stack is two devices of two fingers, so that t sits on a single inner stripe with half the junction of one wide finger, and leaves it straight down on met2.
 The taps come down from the ladder on met3 tracks in the channel between, with tap4 straight above its slice.
 signoff/notfa_core.toml checks the core alone (DRC with the kit's KLayout deck and Magic's rules, LVS with netgen, extraction of capacitance) and holds its nominal offset to 3 mV at every corner.
 Every row of signoff/notfa.toml simulates the extracted core.

@@ -3,8 +3,8 @@
 The row late_move asks that an input moving from one LSB below a tap to 10 mV past it, 4 ns before the falling edge of clk, be latched right.
 GATE falls 4.15 ns after the move at tt and 4.19 ns at ss_cold, and t must cross vdd/2 somewhat before that to pass buf_1 and meet the latch's setup.
 The row is missed at every corner, and within this architecture at 0.8 mW it is out of reach.
-This note gives the reason with figures from the schematic, the overdrive that each corner does latch in time, and the attempts that were made.
-All figures in this note come from the schematic as it stood before the core was drawn (squarer with two 0.42/2 pull-ups and a 5.5/0.15 stack, tails of 50 and 40 uA). The squarer and tail changes made for the extracted core (doc/failures.md) have not been run through the chain analysis or the overdrive sweep yet.
+This note gives the reason with figures from the design as committed (squarer with one 0.42/1 lvt pull-up and a 5.8/0.15 stack in two fingers, tails of 60, 40, 40, 40, 40, 40 and 70 uA), the overdrive that each corner does latch in time, and the attempts that were made.
+The small-signal figures of the chain come from the schematic, since their probes need the schematic's device names; the decision and overdrive figures come from the extracted core. Each table names its run.
 
 ## Gain and bandwidth of the chain
 
@@ -17,7 +17,7 @@ With stage gains g1 and g2 and gain-bandwidth products GBW1 and GBW2, the time f
 which is least at sqrt(90)/(pi sqrt(GBW1 GBW2)).
 To this comes the settling of vin through the 500 ohm source and the 1 pF of the seven pairs, and the kick that the move gives the taps through the pairs.
 
-We measured each stage at its decision point, with vin set where t of that tap crosses vdd/2, so that the squarer sits at V_M.
+Each stage is measured at its decision point, with vin set where t of that tap crosses vdd/2, so that the squarer sits at V_M.
 The runs are `make chain`, which runs `signoff sim benches/schematic.toml chain --schematic` at tt and at ss_cold on the schematic (benches/chain.sp).
 
 - gm is the gm of MV from the operating point.
@@ -31,31 +31,32 @@ At tt (schematic, `signoff sim benches/schematic.toml chain --corner tt --schema
 
 | Tap | gm (uA/V) | C_o (fF) | A_v | GBW1 (GHz) | A_v f_-3dB (GHz) | Squarer gain | Squarer f_-3dB (MHz) | GBW2 (GHz) | Chain (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 252 | 205 | 18.4 | 0.196 | 0.192 | 83 | 25.9 | 2.15 | 4.66 |
-| 2 | 250 | 204 | 19.6 | 0.195 | 0.191 | 83 | 25.9 | 2.15 | 4.66 |
-| 3 | 196 | 195 | 21.0 | 0.160 | 0.157 | 83 | 25.9 | 2.15 | 5.15 |
-| 4 | 193 | 194 | 21.7 | 0.159 | 0.156 | 83 | 25.9 | 2.15 | 5.17 |
-| 5 | 253 | 209 | 14.7 | 0.192 | 0.187 | 83 | 25.9 | 2.15 | 4.70 |
-| 6 | 251 | 209 | 15.3 | 0.192 | 0.187 | 83 | 25.9 | 2.15 | 4.71 |
-| 7 | 249 | 208 | 15.7 | 0.191 | 0.187 | 83 | 25.9 | 2.15 | 4.72 |
+| 1 | 284 | 171 | 17.8 | 0.264 | 0.259 | 70 | 55.2 | 3.89 | 2.98 |
+| 2 | 198 | 159 | 19.7 | 0.199 | 0.195 | 70 | 55.2 | 3.88 | 3.44 |
+| 3 | 196 | 158 | 20.8 | 0.198 | 0.194 | 70 | 55.2 | 3.88 | 3.44 |
+| 4 | 194 | 157 | 21.6 | 0.196 | 0.193 | 70 | 55.2 | 3.89 | 3.46 |
+| 5 | 200 | 164 | 14.9 | 0.195 | 0.190 | 70 | 55.2 | 3.89 | 3.47 |
+| 6 | 199 | 163 | 15.6 | 0.195 | 0.190 | 70 | 55.2 | 3.88 | 3.47 |
+| 7 | 314 | 178 | 15.4 | 0.281 | 0.275 | 70 | 55.2 | 3.89 | 2.89 |
 
 At ss_cold (schematic, `signoff sim benches/schematic.toml chain --corner ss_cold --schematic`):
 
 | Tap | gm (uA/V) | C_o (fF) | A_v | GBW1 (GHz) | A_v f_-3dB (GHz) | Squarer gain | Squarer f_-3dB (MHz) | GBW2 (GHz) | Chain (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 294 | 242 | 22.3 | 0.193 | 0.190 | 111 | 8.4 | 0.93 | 7.11 |
-| 2 | 289 | 245 | 22.8 | 0.188 | 0.185 | 111 | 8.4 | 0.93 | 7.21 |
-| 3 | 224 | 252 | 24.0 | 0.142 | 0.139 | 110 | 8.4 | 0.93 | 8.30 |
-| 4 | 220 | 252 | 24.3 | 0.139 | 0.137 | 111 | 8.4 | 0.93 | 8.39 |
-| 5 | 298 | 209 | 17.5 | 0.228 | 0.222 | 111 | 8.4 | 0.93 | 6.55 |
-| 6 | 295 | 215 | 17.9 | 0.218 | 0.213 | 111 | 8.4 | 0.93 | 6.69 |
-| 7 | 291 | 222 | 18.3 | 0.209 | 0.204 | 111 | 8.4 | 0.93 | 6.84 |
+| 1 | 330 | 237 | 22.0 | 0.221 | 0.217 | 100 | 16.7 | 1.67 | 4.97 |
+| 2 | 228 | 225 | 23.5 | 0.162 | 0.159 | 99 | 16.7 | 1.66 | 5.82 |
+| 3 | 225 | 224 | 23.9 | 0.159 | 0.157 | 99 | 16.7 | 1.66 | 5.86 |
+| 4 | 220 | 223 | 24.2 | 0.157 | 0.155 | 99 | 16.7 | 1.66 | 5.91 |
+| 5 | 235 | 231 | 17.8 | 0.162 | 0.158 | 99 | 16.7 | 1.66 | 5.82 |
+| 6 | 232 | 231 | 18.3 | 0.160 | 0.157 | 99 | 16.7 | 1.66 | 5.85 |
+| 7 | 367 | 237 | 17.9 | 0.247 | 0.241 | 99 | 16.7 | 1.66 | 4.71 |
 
 The two columns for GBW1 agree within 3 %, so the comparator does behave as one pole on C_o.
-C_o is near 200 fF and not the 34 fF of the plan. We attribute the difference to the squarer, whose gain at V_M is 83 at tt and 110 at ss_cold, so that the gate-drain capacitance of its input devices appears on o multiplied by that gain.
+C_o is 157 to 237 fF and not the 34 fF of the plan. The difference comes from the squarer, whose gain at V_M is 70 at tt and 99 at ss_cold, so that the gate-drain capacitance of its input devices appears on o multiplied by that gain.
 Away from V_M the squarer's gain and this part of C_o are far smaller.
-GBW1 hardly moves from tt to ss_cold, while the squarer's pole falls from 26 MHz to 8 MHz and its GBW from 2.15 to 0.93 GHz, which accounts for most of the longer chain at ss_cold.
-The chain alone takes 4.7 to 5.2 ns at tt and 6.6 to 8.4 ns at ss_cold, against the 4.15 and 4.19 ns before GATE falls.
+GBW1 falls by a fifth from tt to ss_cold, while the squarer's pole falls from 55 MHz to 17 MHz and its GBW from 3.9 to 1.7 GHz, which accounts for most of the longer chain at ss_cold.
+The chain alone takes 2.9 to 3.5 ns at tt and 4.7 to 5.9 ns at ss_cold, against the 4.15 and 4.19 ns before GATE falls.
+These are small-signal figures at the decision point. A late move starts with o far from V_M, one LSB on the other side, and the decision bench below measures the whole large-signal path.
 
 ## Input settling and tap kick
 
@@ -122,7 +123,7 @@ None of the attempts brings a single tap under GATE at ss_cold.
 
 ## Trials of the design review
 
-The design review of the first cut, finding F1, records trials made outside the project, which we have not rerun: "Trials of a current-limited squarer at 2.5, 5 and 10 uA, halved pairs, 350 uA of tails, short and wide pairs at the same area (L = 0.35 to 0.5), faster squarers re-centred on V_o0, and a 0.5 pF capacitor on every tap, reached at best 5.26 ns at tt and 7.76 ns at ss_cold, and the best of them broke the 3 mV systematic offset row at ff_hot (4.4 mV, A_v 4.5). At tt that variant latched 30 mV right both ways in 4 ns, and 20 mV upward only."
+The design review of the first cut, finding F1, records trials made outside the project, which have not been rerun here: "Trials of a current-limited squarer at 2.5, 5 and 10 uA, halved pairs, 350 uA of tails, short and wide pairs at the same area (L = 0.35 to 0.5), faster squarers re-centred on V_o0, and a 0.5 pF capacitor on every tap, reached at best 5.26 ns at tt and 7.76 ns at ss_cold, and the best of them broke the 3 mV systematic offset row at ff_hot (4.4 mV, A_v 4.5). At tt that variant latched 30 mV right both ways in 4 ns, and 20 mV upward only."
 
 ## What 4 ns would need
 
