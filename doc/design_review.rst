@@ -19,7 +19,7 @@ The benches in the last column run in ``signoff run signoff/notfa.toml``, on the
    * - R1
      - Tap 7 at ss_hot and ss_cold, vin from one LSB below to 10 mV above the tap, 4 ns before the falling edge. The pair's gm is lower than first assumed and o swings up to 0.85 V, so the decision takes 4.0 to 5.3 ns.
      - Blocks late_move
-     - A buf_1 after each squarer and a small squarer (about 17 fF on o). The tails were split 50 uA on comparators 1, 2 and 5 to 7 and 40 uA on 3 and 4, because after a full-scale step the bottom taps must climb from 0 V. The row is still missed (decide_ns 8.0 ns at tt) and stays pending.
+     - A buf_1 after each squarer and a small squarer (about 17 fF on o). The tails were split 60 uA on comparator 1, 70 uA on comparator 7 and 40 uA on 2 to 6, because after a full-scale step the end taps must swing furthest. The row is still missed (decide_ns 7.5 ns at tt on the extracted core) and stays pending.
      - ``decision`` prints decide_ns and, per tap, when vin reaches tap + 9 mV, when o crosses V_M, when t crosses vdd/2 and when GATE falls, at every corner.
    * - R2
      - Comparator 1 at ff_hot (1.89 V, 125 C). The lvt threshold falls by 0.3 V, the tail node sits close to V_o0, MV leaves saturation and t1 sticks high.
@@ -39,7 +39,7 @@ The benches in the last column run in ``signoff run signoff/notfa.toml``, on the
    * - R5
      - The step bench at tt with 55 uA tails would draw 0.81 to 0.83 mW, and the power table did not add up.
      - Blocks power
-     - 330 uA of tail current in all (50 uA on comparators 1, 2 and 5 to 7, 40 uA on 3 and 4), under the 336 uA ceiling, and power defined as vdd's power plus the magnitudes at vrp and vrn.
+     - 330 uA of tail current in all (now 60, 40, 40, 40, 40, 40 and 70 uA on comparators 1 to 7), under the 336 uA ceiling, and power defined as vdd's power plus the magnitudes at vrp and vrn.
      - ``step`` prints power_mw; row power at tt.
    * - R6
      - A 700-cycle transfer ramp at every corner, rerun by the model bench and a fault, needs 170 to 300 core-minutes against 240.
@@ -57,7 +57,7 @@ The benches in the last column run in ``signoff run signoff/notfa.toml``, on the
      - Two project rows at every corner: the largest nominal offset of the seven comparators (at most 3 mV) and the largest abs(V_M - V_o0) (at most 60 mV).
      - Rows systematic_offset (``offset.worst_offset_mv``) and squarer_match (``headroom.worst_vm_gap_mv``) in signoff/notfa.toml.
    * - F1
-     - The decision bench at tt gives decide_ns 8.0 ns (10.0 ns at ss_cold) against a latch that closes 4.15 ns after the move, with every code wrong at every corner. The comparator and squarer, as two single-pole stages, need about four times their GBW product to build a gain of 90 in time at ss_cold.
+     - The decision bench at tt gives decide_ns 8.0 ns (10.0 ns at ss_cold, first cut; 7.5 and 9.8 ns on the extracted core as committed) against a latch that closes 4.15 ns after the move, with every code wrong at every corner. The comparator and squarer, as two single-pole stages, need about four times their GBW product to build a gain of 90 in time at ss_cold.
      - Blocks late_move
      - None within the architecture at 0.8 mW. The row stays pending with its best figure, and doc/late_move.md gives the gain-bandwidth analysis with the measured figures per tap. Three attempts are recorded in doc/late_move/.
      - ``decision`` at every corner, and ``make overdrive``, which records the least overdrive latched right in 4 ns per corner and direction.
@@ -74,7 +74,7 @@ The benches in the last column run in ``signoff run signoff/notfa.toml``, on the
    * - F4
      - The squarer's comment claimed the stack runs at the load's current density, the notes gave the pull-up as 0.42/4, and an ideal-source check in the notes did not reproduce.
      - Erodes trust in the notes
-     - Comments and doc/failures.md now say what the netlist does. The ideal-source check was rerun (-30, -3, -35 and -62 mV at tt, ss_cold, ss_hot and ff_hot). Two-in-series stacks at L = 0.18 were tried at four corners and tracked worse with the lvt pull-up (51 mV at ff_hot), so the 5.5/0.15 stack stays.
+     - Comments and doc/failures.md now say what the netlist does. The ideal-source check was rerun (-30, -3, -35 and -62 mV at tt, ss_cold, ss_hot and ff_hot). Two-in-series stacks at L = 0.18 were tried at four corners and tracked worse with the lvt pull-up (51 mV at ff_hot), so the single-device stack stays (now 5.8/0.15 in two fingers, doc/failures.md).
      - ``headroom`` and ``offset`` at four corners, rows squarer_match and systematic_offset.
    * - F5
      - The review table said the plan was reviewed by people.

@@ -61,51 +61,53 @@ These are small-signal figures at the decision point. A late move starts with o 
 ## Input settling and tap kick
 
 The decision bench (benches/decision.sp) counts every level from the reference pins, read from an operating point before the transient, and prints the real overdrive at the falling edge of GATE (vin - tap upward, tap - vin downward) for each tap.
-The figures below are from the schematic at 10 mV, in the runs `signoff sim signoff/notfa.toml decision --corner tt --at overdrive=0.01` and `--corner ss_cold --at overdrive=0.01` of the overdrive sweep.
+The figures below are from the extracted core at 10 mV, in the runs `signoff sim signoff/notfa.toml decision --corner tt --at overdrive=0.01` and `--corner ss_cold --at overdrive=0.01` of the overdrive sweep.
 vin is the time from the start of the upward move to vin at tap + 9 mV, and the kick is the largest swing of the tap within 4 ns of the upward or downward move.
 
 | Tap | vin, tt (ns) | kick up, tt (mV) | kick down, tt (mV) | vin, ss_cold (ns) | kick up, ss_cold (mV) | kick down, ss_cold (mV) |
 |---|---|---|---|---|---|---|
-| 1 | 2.06 | 6.7 | 8.4 | 1.92 | 5.6 | 7.5 |
-| 2 | 1.95 | 11.2 | 13.6 | 1.80 | 9.4 | 11.9 |
-| 3 | 1.78 | 13.9 | 15.8 | 1.62 | 11.7 | 13.6 |
-| 4 | 1.59 | 14.7 | 16.9 | 1.40 | 12.3 | 14.7 |
-| 5 | 1.40 | 14.7 | 17.3 | 1.21 | 12.5 | 15.5 |
-| 6 | 1.15 | 13.5 | 15.3 | 0.91 | 11.5 | 13.7 |
-| 7 | 0.49 | 9.2 | 9.5 | 0.47 | 7.7 | 8.1 |
+| 1 | 2.22 | 5.5 | 7.2 | 2.08 | 4.7 | 6.6 |
+| 2 | 2.16 | 9.2 | 11.2 | 2.01 | 8.0 | 10.1 |
+| 3 | 1.95 | 11.3 | 13.2 | 1.76 | 9.7 | 11.6 |
+| 4 | 1.69 | 11.9 | 14.0 | 1.51 | 10.2 | 12.5 |
+| 5 | 1.43 | 11.8 | 13.9 | 1.26 | 10.3 | 12.7 |
+| 6 | 0.85 | 10.9 | 12.6 | 0.68 | 9.6 | 11.5 |
+| 7 | 0.49 | 7.8 | 8.5 | 0.47 | 6.7 | 7.4 |
 
 The bottom taps see vin latest, because there vin lies below most of the other taps, whose input devices then carry their tail current and load vin with their whole gate capacitance.
-The middle taps are kicked most, up to 17 mV at tt, because the ladder's source resistance is highest there (4 kohm at tap 4).
-The kick has died out by the falling edge: the real overdrive at GATE is within 0.2 mV of 10 mV on every tap, so the moves are now counted from the taps as the judge counts them.
+The middle taps are kicked most, up to 14 mV at tt, because the ladder's source resistance is highest there (4 kohm at tap 4).
+The kick has died out by the falling edge: the real overdrive at GATE is within 0.4 mV of 10 mV on every tap, so the moves are counted from the taps as the judge counts them.
 
-The times to o at V_M and t at vdd/2 in the same runs (decide_ns 8.01 ns at tt and 9.98 ns at ss_cold):
+The times to o at V_M and t at vdd/2 in the same runs (decide_ns 7.53 ns at tt and 9.82 ns at ss_cold):
 
 | Tap | o, tt (ns) | t, tt (ns) | o, ss_cold (ns) | t, ss_cold (ns) | Real overdrive up / down, tt (mV) | Real overdrive up / down, ss_cold (mV) |
 |---|---|---|---|---|---|---|
-| 1 | 3.73 | 5.77 | 4.18 | 8.01 | 10.02 / 10.10 | 10.01 / 10.06 |
-| 2 | 4.13 | 6.18 | 4.47 | 8.30 | 10.02 / 10.16 | 10.04 / 10.11 |
-| 3 | 5.32 | 7.49 | 5.57 | 9.59 | 10.05 / 10.19 | 10.06 / 10.11 |
-| 4 | 5.83 | 8.01 | 5.95 | 9.98 | 10.09 / 10.06 | 10.09 / 10.06 |
-| 5 | 3.89 | 5.98 | 4.22 | 8.22 | 10.11 / 10.13 | 10.11 / 10.12 |
-| 6 | 4.21 | 6.30 | 4.44 | 8.42 | 10.06 / 10.09 | 10.07 / 10.07 |
-| 7 | 4.49 | 6.57 | 4.65 | 8.63 | 10.02 / 10.03 | 10.02 / 10.02 |
+| 1 | 3.52 | 5.12 | 4.33 | 7.46 | 10.09 / 10.18 | 10.04 / 10.12 |
+| 2 | 4.63 | 6.39 | 5.56 | 8.86 | 10.05 / 10.27 | 10.03 / 10.20 |
+| 3 | 5.21 | 6.97 | 6.03 | 9.35 | 10.06 / 10.38 | 10.05 / 10.30 |
+| 4 | 5.77 | 7.53 | 6.50 | 9.82 | 10.08 / 10.14 | 10.07 / 10.13 |
+| 5 | 4.38 | 6.15 | 5.28 | 8.70 | 10.08 / 10.19 | 10.09 / 10.19 |
+| 6 | 4.80 | 6.57 | 5.60 | 9.01 | 10.01 / 10.07 | 10.03 / 10.05 |
+| 7 | 4.05 | 5.63 | 4.61 | 7.78 | 9.99 / 10.02 | 9.99 / 10.00 |
 
-The chain estimate plus the vin time of tap 4 (5.17 + 1.59 = 6.8 ns at tt, 8.39 + 1.40 = 9.8 ns at ss_cold) is 1.2 ns short of its measured t at tt (8.0 ns) and within 0.2 ns of it at ss_cold (10.0 ns), so the small-signal figures account for most of the delay.
+The chain estimate plus the vin time of tap 4 (3.46 + 1.69 = 5.2 ns at tt, 5.91 + 1.51 = 7.4 ns at ss_cold) is 2.4 ns short of its measured t at both corners (7.5 and 9.8 ns).
+The small-signal figures therefore account for about two thirds of the delay.
+The rest is the large-signal start, since o begins one LSB on the other side of V_M and must first slew back to it, and the wire loads of the extracted core, which the schematic chain does not carry.
 
 ## Overdrive that is latched
 
 `make overdrive` runs the decision bench at each corner at 10, 15, 20, 30 and 40 mV and records, per corner and direction, the least overdrive at which that overdrive and every larger one of the sweep read no wrong code.
-In its run on the schematic (`signoff sim signoff/notfa.toml decision --corner CORNER --at overdrive=VALUE`, two at a time, collected by scripts/overdrive.tcl):
+In its run on the extracted core (`make overdrive`, which runs `signoff sim signoff/notfa.toml decision --corner CORNER --at overdrive=VALUE` and collects the logs with scripts/overdrive.tcl):
 
 | Corner | Least overdrive upward | Least overdrive downward | Errors at 10 mV | Errors at 15 mV | Errors at 20 mV | Errors at 30 mV | Errors at 40 mV |
 |---|---|---|---|---|---|---|---|
-| tt | above 40 mV | 40 mV | 7 up, 7 down | 7 up, 7 down | 7 up, 7 down | 3 up, 4 down | 1 up, 0 down |
-| ss_cold | above 40 mV | 40 mV | 7 up, 7 down | 7 up, 7 down | 7 up, 7 down | 7 up, 2 down | 7 up, 0 down |
-| ss_hot | above 40 mV | above 40 mV | 7 up, 7 down | 7 up, 7 down | 7 up, 7 down | 7 up, 7 down | 6 up, 2 down |
-| ff_hot | 30 mV | above 40 mV | 6 up, 7 down | 3 up, 7 down | 2 up, 7 down | 0 up, 7 down | 0 up, 2 down |
+| tt | 40 mV | 40 mV | 7 up, 7 down | 7 up, 7 down | 6 up, 7 down | 2 up, 3 down | 0 up, 0 down |
+| ss_cold | above 40 mV | 40 mV | 7 up, 7 down | 7 up, 7 down | 7 up, 6 down | 7 up, 3 down | 7 up, 0 down |
+| ss_hot | above 40 mV | above 40 mV | 7 up, 7 down | 7 up, 7 down | 7 up, 7 down | 6 up, 6 down | 4 up, 3 down |
+| ff_hot | 30 mV | 40 mV | 5 up, 7 down | 2 up, 7 down | 1 up, 7 down | 0 up, 5 down | 0 up, 0 down |
 
-Only ff_hot latches upward moves within the sweep (from 30 mV), and only tt and ss_cold latch downward ones (at 40 mV).
-We take the difference between the directions to come from the place of V_M against V_o0, which the design failures give as 30 mV below it at ss_cold and 20 mV above it at ff_hot. Where V_M is lower, o has further to fall on an upward move, and where it is higher, further to rise on a downward one.
+tt latches both directions from 40 mV, ff_hot upward from 30 mV and downward at 40 mV, and ss_cold downward at 40 mV. ss_hot latches neither direction within the sweep.
+The difference between the directions follows the place of V_M against V_o0, which the headroom bench gives as 16 to 21 mV below it at ss_cold and 11 to 19 mV above it at tt and ff_hot (the crossing runs of `make crossings` with low and high resistors, extracted core). Where V_M is lower, o has further to fall on an upward move, and where it is higher, further to rise on a downward one.
 
 ## Recorded attempts
 
@@ -118,7 +120,7 @@ Three attempts were run again on today's bench, at tt and ss_cold on the schemat
 | late_move, attempt 2 | Short and wide pairs at the same gate area | 6.06 ns | 8.21 ns | 7 / 7 at both |
 | late_move, attempt 3 | All seven tails at 50 uA (350 uA) | 7.10 ns | 9.00 ns | 7 / 7 at both |
 
-The design as committed gives 8.01 ns at tt and 9.98 ns at ss_cold on the same bench.
+The design as committed gives 7.53 ns at tt and 9.82 ns at ss_cold on the same bench, on the extracted core.
 None of the attempts brings a single tap under GATE at ss_cold.
 
 ## Trials of the design review
@@ -127,8 +129,8 @@ The design review of the first cut, finding F1, records trials made outside the 
 
 ## What 4 ns would need
 
-At ss_cold the gain must be built in about 2.5 ns, the 4.19 ns to GATE less 1.4 ns of vin settling on tap 4 and the latch's setup.
-Since the chain time scales as 1 / sqrt(GBW1 GBW2), our figures (8.4 ns on tap 4) ask for about ten times the GBW product, and the review's estimate from 0.7 and 0.8 GHz asks for about four times.
+At ss_cold the gain must be built in about 2.5 ns, the 4.19 ns to GATE less 1.5 ns of vin settling on tap 4 and the latch's setup.
+Since the chain time scales as 1 / sqrt(GBW1 GBW2), the small-signal chain of tap 4 (5.9 ns) asks for about 5.6 times the GBW product, the measured 8.3 ns from vin to t on the extracted core for about 11 times, and the review's estimate from 0.7 and 0.8 GHz for about four times.
 Either is out of reach here.
 
 - More tail current raises GBW1 at best in proportion, and 330 of the 336 uA that 0.8 mW allows are already spent (attempt 3 adds 20 uA for under 1 ns).
