@@ -7,18 +7,39 @@ save vin vdd
 foreach k 1 2 3 4 5 6 7
   save t$k xcore.tap$k
 end
-dc vinsrc 0.25 0.95 0.25m
+
+* COARSE SWEEP
+* Steps of 5 mV find each crossing, and a 0.2 mV sweep of 10 mV around it measures it. One sweep
+* of the whole range at 0.25 mV took over two minutes a mismatch sample on the extracted core.
+dc vinsrc 0.25 0.95 5m
+let half = v(vdd)[0]/2
+let lows = unitvec(7)*0
+let offsets = unitvec(7)*0
+foreach k 1 2 3 4 5 6 7
+  meas dc coarse find v(vin) when v(t$k)=$&half rise=1
+  let lows[$k - 1] = coarse - 5m
+end
+set coarse = $curplot
 
 * PER TAP
 * The tap is read where t crosses, so ladder error stays out of the comparator offset.
-let half = v(vdd)[0]/2
-let offsets = unitvec(7)*0
 foreach k 1 2 3 4 5 6 7
-  meas dc cross find v(vin) when v(t$k)=$&half rise=1
-  meas dc tap find v(xcore.tap$k) when v(t$k)=$&half rise=1
+  setplot $coarse
+  let low = lows[$k - 1]
+  let high = low + 10m
+  let level = half
+  set low = "$&low"
+  set high = "$&high"
+  set level = "$&level"
+  dc vinsrc $low $high 0.2m
+  meas dc cross find v(vin) when v(t$k)=$level rise=1
+  meas dc tap find v(xcore.tap$k) when v(t$k)=$level rise=1
   let offset{$k}_mv = 1000*(cross - tap)
   print offset{$k}_mv
-  let offsets[$k - 1] = abs(offset{$k}_mv)
+  let size = abs(offset{$k}_mv)
+  set size = "$&size"
+  setplot $coarse
+  let offsets[$k - 1] = $size
 end
 let worst_offset_mv = vecmax(offsets)
 print worst_offset_mv

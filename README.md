@@ -104,8 +104,28 @@ Worst means the worst over those corners, and the sigma rows use 30 fixed-seed m
 
 The drawn core is 6542 um2, and Magic extracts 750 fF of wiring in all, about 9 to 10 fF on each o and 40 fF on vin.
 Conversion at ss_cold reads codes 3 and 4 one low because t3 and t4 rise about 0.2 ns too late for the latch (doc/failures.md).
-The late move is out of reach within this architecture (doc/late_move.md). Its analysis and overdrive sweep were run on the schematic before the core was drawn, and `make overdrive` has not yet been run on the extracted core.
-`make crossings` now runs every transistor bench at the crossings on the extracted core, and it has not been run since the core was drawn. Its last run, on the schematic, found every conversion right.
+The late move is out of reach within this architecture (doc/late_move.md).
+`make overdrive` ran the decision bench on the extracted core at each corner and overdrive, and recorded the least overdrive at which that overdrive and every larger one of the sweep were latched right 4 ns before the falling edge:
+
+| Corner | Least overdrive upward | Least overdrive downward |
+|---|---|---|
+| tt | 40 mV | 40 mV |
+| ss_cold | above 40 mV | 40 mV |
+| ss_hot | above 40 mV | above 40 mV |
+| ff_hot | 30 mV | 40 mV |
+
+`make crossings` ran every transistor bench once on the extracted core at the crossings of process against supply (ff_hot at 1.71 V, ss_cold at 1.89 V) and of transistors against passives (benches/crossings.toml), with nominal devices:
+
+| Crossing | Conversion errors | Transitions (LSB) | Step errors | Power (mW) | Late move errors up / down | Largest offset (mV) | Largest abs(V_M - V_o0) (mV) |
+|---|---|---|---|---|---|---|---|
+| ff_hot, 1.71 V | 0 | 0.014 | 0 | 0.707 | 6 / 7 | 1.63 | 17.3 |
+| ss_cold, 1.89 V | 0 | 0.014 | 0 | 0.698 | 7 / 7 | 0.72 | 12.7 |
+| ss_cold, low resistors and capacitors | 0 | 0.035 | 0 | 0.629 | 7 / 7 | 1.13 | 21.0 |
+| ff_hot at 1.71 V, high resistors and capacitors | 0 | 0.022 | 0 | 0.683 | 3 / 7 | 1.77 | 18.5 |
+| tt, high resistors and capacitors | 0 | 0.009 | 0 | 0.684 | 7 / 7 | 0.96 | 14.8 |
+
+Every row but the late move holds at the crossings. The headroom bench's least drops there are 328 mV of V_SD on MV, 137 mV on MT (ss_cold with low resistors), and 179 mV of o's high rest above V_M.
+
 The list of open items is signoff/pending, which `make test` prints.
 
 ## Running it

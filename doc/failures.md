@@ -74,6 +74,7 @@ Figures are from the schematic unless an entry says the extracted core. They com
 ## Bench and tool traps
 
 - A DC sweep of the whole converter with its latches took 90 s for 2,800 points. The DC benches now drive notfa_core with a buf_1 on each t_k, its real next stage, and take 4 s.
+- On the extracted core, where every finger is a device of its own, the offset bench's 2,800-point sweep took 130 s a run, and its 124 runs of a sign-off about 270 CPU minutes. It now finds each crossing in 5 mV steps and measures it in a 0.2 mV sweep of 10 mV around it, 28 s a run. At tt the seven nominal offsets agree with the full sweep's within 0.01 mV (`signoff sim signoff/notfa.toml offset --corner tt --samples 0` on both decks).
 - In ngspice control loops, `$k` is not replaced inside a device name such as `@m.xcore.xc$k.xmv...`. Writing `{$k}` works.
 
 ## Extraction broke the full-scale step
