@@ -22,10 +22,8 @@ array set plan {
     o_run       6.3
     o_jog       12.865
     pull_x      15.15
-    pull_y      7.6
     stack_a     16.0
     stack_b     13.9
-    stack_y     3.235
     stack_finger 2.9
     t_x         16.0
     vdd_x       16.75
@@ -274,8 +272,10 @@ proc slice {name units wpair lpair wload well} {
 
     # SQUARER
     # The pull-up is turned so that its gate faces o, its source the vdd riser and its drain the t column.
+    set finger $plan(stack_finger)
+    set stack_y [expr {$plan(load_ring) + $finger / 2.0 + 0.785}]
     set pull_x $at(pull_x)
-    set pull_y $plan(pull_y)
+    set pull_y [expr {$stack_y + $finger / 2.0 + 2.915}]
     set source_y [expr {$pull_y - 0.645}]
     set drain_y [expr {$pull_y + 0.645}]
     place_device sky130_fd_pr__pfet_01v8_lvt pull $pull_x $pull_y 1 w 0.42 l 1 nf 1 topc 1 botc 0
@@ -292,8 +292,6 @@ proc slice {name units wpair lpair wload well} {
     # inner stripe. The generator puts the first finger's gate pad below and the second's above.
     # The lower pads stay unused, widened to metal1's least area.
     # The two rings share their middle side and sit on the load's ring line.
-    set stack_y $plan(stack_y)
-    set finger $plan(stack_finger)
     foreach {device x} [list nand_a $at(stack_a) nand_b $at(stack_b)] {
         place_device sky130_fd_pr__nfet_01v8 $device $x $stack_y 0 w $finger l 0.15 nf 2 topc 0 botc 1
     }

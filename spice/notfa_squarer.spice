@@ -11,7 +11,8 @@ xp t o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.4
 * PULL-DOWN STACK
 * Two 5.8/0.15 in series. The width puts V_M on V_o0 at tt. By W/L the stack is not a copy of
 * ML's density, and the match at tt leans on short-channel effects at minimum length. With the
-* lvt pull-up, V_M sits from 28 mV below V_o0 at ss_cold to 17 mV above it at ff_hot. A fixed
+* lvt pull-up and two-finger devices, V_M sits from 20 mV below V_o0 at ss_cold to 38 mV above it
+* at ff_hot on the extracted core, too high at ff_hot for a 3 mV offset there. A fixed
 * 3 uA in place of the pull-up leaves it up to 62 mV off at ff_hot, so the pull-up's own change
 * over the corners is part of the match. Minimum length keeps the squarer's load on o small.
 * Each is two 2.9 um fingers: xna's drain is the one inner stripe, half the junction on t of a

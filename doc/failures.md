@@ -91,3 +91,17 @@ Figures are from the schematic unless an entry says the extracted core. They com
 - Cause: the squarer's output. o3 reaches V_M 2.67 ns after the move, and the lvt pull-up then charges t on a few microamperes at -40 C for another 2.1 ns. Comparators 3 and 4 run at 40 uA.
 - Tried on the schematic with the extracted wire loads copied in (probe deck, ss_cold): the stack's t junction halved moved d3 and d4 to 4.89 and 5.07 ns; that with the wire loads on t halved as well, to 4.67 and 4.83 ns; comparators 2 to 6 at 50 uA with 14 um loads, to 4.77 and 4.93 ns for 90 uW more.
 - Fix: the layout, at no power. The squarer's stack is drawn as two devices of two 2.9 um fingers, nand_b as vss n vss and nand_a as n t n, so t is one inner stripe with half the drain junction of a single finger. t leaves that stripe straight down on met2, the pull-up sits 2.2 um lower beside the shorter stack, and a poly bridge above each device joins its first finger's gate to the second's pad, so o feeds the four gates from one bar above the stack. Extracted wiring on t3 fell from 3.19 to 2.34 fF, and on o3 rose from 7.8 to 8.4 fF with the longer jog and the gate bar. The conversion bench then read no wrong code at ss_cold on the extracted core (`signoff sim signoff/notfa.toml conversion --corner ss_cold`). A first drawing with a second o bar below the stack, 9.0 fF on o, still read one code wrong there.
+
+## The two-finger stack moved V_M up at ff_hot
+
+- Seen: with the stack in two 2.9 um fingers a device, the sign-off run on a clean clone read the largest nominal offset at 4.20 mV at ff_hot (comparator 5), against 3 mV, where the single 5.8 um finger had stayed under 1.8 mV at every corner. The headroom bench put V_M - V_o0 at +35 to +38 mV at ff_hot, +11 to +15 mV at tt, -4 to -9 mV at ss_hot and -15 to -20 mV at ss_cold. At ff_hot the comparator's gain is only about 8.5, so the gap reaches the input almost undivided.
+- Cause: a 2.9 um finger is a narrower device for the models than one of 5.8 um, and its threshold rises more at ff_hot than at the other corners, so the stack's V_M rose by about 12 mV at ss_cold and about 20 mV at ff_hot.
+- Tried, on the extracted core with nominal devices (`signoff sim signoff/notfa.toml offset headroom --corner CORNER --samples 0` and `conversion --corner ss_cold`): fingers of 3.2 um gave 3.01 mV at ff_hot; 3.3 um gave 2.67 mV at ff_hot and two codes wrong at ss_cold; 3.6 um gave 0.23, 1.62, 1.43 and 1.86 mV at tt, ss_cold, ss_hot and ff_hot and four codes wrong at ss_cold. A wider stack lowers V_M at every corner, and at ss_cold o then has further to fall on an upward move, with more gate load on o.
+- Fix: not yet. The committed stack (2.9 um fingers) keeps every conversion right and misses the offset row at ff_hot, which stays on the pending list. Closing both needs a squarer whose V_M spread over the corners is smaller than the present 58 mV, or more speed at ss_cold than the layout alone gives.
+
+## The transfer ramp timed out on the extracted core
+
+- Seen: in the same run every transfer run stopped at the 30-minute limit, so the row transitions was not measured.
+- Cause: 287 conversions at 1 mV a step, with every finger of the extracted core a device of its own, and eight runs sharing the cores.
+- Fix: 21 conversions a tap at 2 mV a step over the same 40 mV window, half the simulated time. The transition is read midway between the last code below and the first above, so its resolution is 1 mV, against the row's 15 mV.
+
