@@ -19,7 +19,7 @@ The benches in the last column run in ``signoff run signoff/notfa.toml``, on the
    * - R1
      - Tap 7 at ss_hot and ss_cold, vin from one LSB below to 10 mV above the tap, 4 ns before the falling edge. The pair's gm is lower than first assumed and o swings up to 0.85 V, so the decision takes 4.0 to 5.3 ns.
      - Blocks late_move
-     - A buf_1 after each squarer and a small squarer (about 17 fF on o). The tails were split 60 uA on comparator 1, 70 uA on comparator 7 and 40 uA on 2 to 6, because after a full-scale step the end taps must swing furthest. The row is still missed (decide_ns 7.5 ns at tt on the extracted core) and stays pending.
+     - A buf_1 after each squarer and a small squarer (about 17 fF on o). The tails were split 60 uA on comparator 1, 70 uA on comparator 7, 50 uA on 3 and 4 and 40 uA on 2, 5 and 6, because after a full-scale step the end taps must swing furthest and after a one-code move the middle taps decide last. The row is still missed (decide_ns 7.5 ns at tt on the extracted core) and stays pending.
      - ``decision`` prints decide_ns and, per tap, when vin reaches tap + 9 mV, when o crosses V_M, when t crosses vdd/2 and when GATE falls, at every corner.
    * - R2
      - Comparator 1 at ff_hot (1.89 V, 125 C). The lvt threshold falls by 0.3 V, the tail node sits close to V_o0, MV leaves saturation and t1 sticks high.
@@ -39,12 +39,12 @@ The benches in the last column run in ``signoff run signoff/notfa.toml``, on the
    * - R5
      - The step bench at tt with 55 uA tails would draw 0.81 to 0.83 mW, and the power table did not add up.
      - Blocks power
-     - 330 uA of tail current in all (now 60, 40, 40, 40, 40, 40 and 70 uA on comparators 1 to 7), under the 336 uA ceiling, and power defined as vdd's power plus the magnitudes at vrp and vrn.
+     - 330 uA of tail current in all, under the 336 uA ceiling of the plan's power table (now 350 uA, 60, 40, 50, 50, 40, 40 and 70 uA on comparators 1 to 7, within the row as the step bench measures it), and power defined as vdd's power plus the magnitudes at vrp and vrn.
      - ``step`` prints power_mw; row power at tt.
    * - R6
      - A 700-cycle transfer ramp at every corner, rerun by the model bench and a fault, needs 170 to 300 core-minutes against 240.
      - Erodes margin, risks a time-out
-     - A ramp of 41 conversions around each tap, a maximum time step in every transient, faults aimed at short benches.
+     - A ramp of 41 conversions around each tap (now 21 in 2 mV steps, because the extracted core runs slower), a maximum time step in every transient, faults aimed at short benches.
      - The CI log prints the time of each signoff run; each bench's run folder holds its log.
    * - R7
      - All seven pairs kick their taps together on a full-scale step, and the taps take about 2.6 ns to settle to 1 mV.

@@ -24,7 +24,7 @@ array set plan {
     pull_x      15.15
     stack_a     16.0
     stack_b     13.9
-    stack_finger 2.9
+    stack_finger 3.3
     t_x         16.0
     vdd_x       16.75
 }
@@ -354,8 +354,8 @@ proc bias {} {
 set comparators {
     1 {6 20 0.75 16.8 vdd}
     2 {4 16 0.75 11.2 vdd}
-    3 {4 16 0.75 11.2 vdd}
-    4 {4 16 0.75 11.2 vdd}
+    3 {5 16 0.75 14 vdd}
+    4 {5 16 0.75 14 vdd}
     5 {4 16 0.5 11.2 tail}
     6 {4 16 0.5 11.2 tail}
     7 {7 20 0.5 19.6 tail}

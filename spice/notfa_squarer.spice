@@ -9,15 +9,16 @@
 xp t o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PULL-DOWN STACK
-* Two 5.8/0.15 in series. The width puts V_M on V_o0 at tt. By W/L the stack is not a copy of
+* Two 6.6/0.15 in series. The width puts V_M near V_o0 at tt. By W/L the stack is not a copy of
 * ML's density, and the match at tt leans on short-channel effects at minimum length. With the
-* lvt pull-up and two-finger devices, V_M sits from 20 mV below V_o0 at ss_cold to 38 mV above it
-* at ff_hot on the extracted core, too high at ff_hot for a 3 mV offset there. A fixed
-* 3 uA in place of the pull-up leaves it up to 62 mV off at ff_hot, so the pull-up's own change
-* over the corners is part of the match. Minimum length keeps the squarer's load on o small.
-* Each is two 2.9 um fingers: xna's drain is the one inner stripe, half the junction on t of a
+* lvt pull-up, V_M sits from 26 mV below V_o0 at ss_cold to 28 mV above it at ff_hot on the
+* extracted core. A fixed 3 uA in place of the pull-up leaves it up to 62 mV off at ff_hot, so the
+* pull-up's own change over the corners is part of the match. Minimum length keeps the squarer's
+* load on o small.
+* Each is two 3.3 um fingers: xna's drain is the one inner stripe, half the junction on t of a
 * single finger, since the pull-up charges t on a few microamperes when o falls (ss_cold).
-xna t o n vss sky130_fd_pr__nfet_01v8 w=5.8 l=0.15 nf=2 ad=0.957 as=1.798 pd=6.46 ps=12.84
-xnb n o vss vss sky130_fd_pr__nfet_01v8 w=5.8 l=0.15 nf=2 ad=0.957 as=1.798 pd=6.46 ps=12.84
+* Fingers of 2.9 um put V_M 38 mV above V_o0 at ff_hot, where the comparator's gain is 8.5.
+xna t o n vss sky130_fd_pr__nfet_01v8 w=6.6 l=0.15 nf=2 ad=1.089 as=2.046 pd=7.26 ps=14.44
+xnb n o vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=0.15 nf=2 ad=1.089 as=2.046 pd=7.26 ps=14.44
 
 .ends notfa_squarer

@@ -28,7 +28,7 @@ The pull-up is a long lvt pfet, whose current at V_M changes only a few times ov
 The pair wells of comparators 1 to 4 are tied to vdd, where body effect lifts their tail nodes clear of V_o0 at ff_hot.
 Those of comparators 5 to 7 are tied to their own tail nodes, which leaves their tails headroom at ss_cold.
 The comparator therefore brings its tail node out as a port (vin tap vb well tail o vdd vss).
-The tails are 60 uA on comparator 1, 70 uA on comparator 7 and 40 uA on 2 to 6, 330 uA in all, because after a full-scale step the end comparators must swing furthest on half an LSB of overdrive.
+The tails are 60 uA on comparator 1, 70 uA on comparator 7, 50 uA on 3 and 4 and 40 uA on 2, 5 and 6, 350 uA in all, because after a full-scale step the end comparators must swing furthest on half an LSB of overdrive.
 There is no feedback amplifier and no self-biased block, since the bias current comes from outside, so no stability or start-up check applies.
 
 ### Changes from the published circuit

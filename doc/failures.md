@@ -97,7 +97,8 @@ Figures are from the schematic unless an entry says the extracted core. They com
 - Seen: with the stack in two 2.9 um fingers a device, the sign-off run on a clean clone read the largest nominal offset at 4.20 mV at ff_hot (comparator 5), against 3 mV, where the single 5.8 um finger had stayed under 1.8 mV at every corner. The headroom bench put V_M - V_o0 at +35 to +38 mV at ff_hot, +11 to +15 mV at tt, -4 to -9 mV at ss_hot and -15 to -20 mV at ss_cold. At ff_hot the comparator's gain is only about 8.5, so the gap reaches the input almost undivided.
 - Cause: a 2.9 um finger is a narrower device for the models than one of 5.8 um, and its threshold rises more at ff_hot than at the other corners, so the stack's V_M rose by about 12 mV at ss_cold and about 20 mV at ff_hot.
 - Tried, on the extracted core with nominal devices (`signoff sim signoff/notfa.toml offset headroom --corner CORNER --samples 0` and `conversion --corner ss_cold`): fingers of 3.2 um gave 3.01 mV at ff_hot; 3.3 um gave 2.67 mV at ff_hot and two codes wrong at ss_cold; 3.6 um gave 0.23, 1.62, 1.43 and 1.86 mV at tt, ss_cold, ss_hot and ff_hot and four codes wrong at ss_cold. A wider stack lowers V_M at every corner, and at ss_cold o then has further to fall on an upward move, with more gate load on o.
-- Fix: not yet. The committed stack (2.9 um fingers) keeps every conversion right and misses the offset row at ff_hot, which stays on the pending list. Closing both needs a squarer whose V_M spread over the corners is smaller than the present 58 mV, or more speed at ss_cold than the layout alone gives.
+- Also tried, on the schematic at nominal devices (`signoff sim signoff/notfa.toml offset headroom --corner CORNER --samples 0 --schematic`, which gave 4.36 mV at ff_hot for the committed squarer against 4.20 mV extracted): nand_b as one 5.8 um finger with nand_a in two fingers gave 2.83 mV at ff_hot; nand_a at 2 x 2.9 um with nand_b at 7.2 or 8.0 um gave 2.94 or 2.60 mV at ff_hot, but put V_M 28 or 31 mV below V_o0 at ss_cold, against 21 mV for the committed squarer, where the 3.3 um fingers above had already lost codes.
+- Fix: 3.3 um fingers for the offset at ff_hot, and 50 uA instead of 40 uA on comparators 3 and 4 for the speed at ss_cold that the lower V_M there costs, 36 uW more. On the extracted core with nominal devices this gave 2.67 mV at ff_hot and 1.42 mV at ss_cold, V_M from 26 mV below V_o0 (ss_cold) to 28 mV above it (ff_hot), and every conversion right at ss_cold and ff_hot (single runs of the offset, headroom and conversion benches). The sign-off run holds the rest.
 
 ## The transfer ramp timed out on the extracted core
 

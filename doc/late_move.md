@@ -3,7 +3,7 @@
 The row late_move asks that an input moving from one LSB below a tap to 10 mV past it, 4 ns before the falling edge of clk, be latched right.
 GATE falls 4.15 ns after the move at tt and 4.19 ns at ss_cold, and t must cross vdd/2 somewhat before that to pass buf_1 and meet the latch's setup.
 The row is missed at every corner, and within this architecture at 0.8 mW it is out of reach.
-This note gives the reason with figures from the design as committed (squarer with one 0.42/1 lvt pull-up and a 5.8/0.15 stack in two fingers, tails of 60, 40, 40, 40, 40, 40 and 70 uA), the overdrive that each corner does latch in time, and the attempts that were made.
+This note gives the reason, the overdrive that each corner does latch in time, and the attempts that were made. Its figures come from the design of commit 6571f03 (squarer with one 0.42/1 lvt pull-up and a 5.8/0.15 stack in two fingers, tails of 60, 40, 40, 40, 40, 40 and 70 uA). The later 3.3 um stack fingers and 50 uA on comparators 3 and 4 have not been run through the chain analysis or the overdrive sweep.
 The small-signal figures of the chain come from the schematic, since their probes need the schematic's device names; the decision and overdrive figures come from the extracted core. Each table names its run.
 
 ## Gain and bandwidth of the chain
@@ -120,7 +120,7 @@ Three attempts were run again on today's bench, at tt and ss_cold on the schemat
 | late_move, attempt 2 | Short and wide pairs at the same gate area | 6.06 ns | 8.21 ns | 7 / 7 at both |
 | late_move, attempt 3 | All seven tails at 50 uA (350 uA) | 7.10 ns | 9.00 ns | 7 / 7 at both |
 
-The design as committed gives 7.53 ns at tt and 9.82 ns at ss_cold on the same bench, on the extracted core.
+The design of commit 6571f03 gives 7.53 ns at tt and 9.82 ns at ss_cold on the same bench, on the extracted core.
 None of the attempts brings a single tap under GATE at ss_cold.
 
 ## Trials of the design review
