@@ -84,29 +84,28 @@ Every row of signoff/notfa.toml simulates the extracted core.
 
 ## Results
 
-The figures below come from the extracted core (Magic, capacitance only) with the kit cells as schematics, in the run `signoff run signoff/notfa.toml` that `make test` made on a clean clone at the corners tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C).
+The figures below come from the extracted core (Magic, capacitance only) with the kit cells as schematics, in the run `signoff run signoff/notfa.toml` that `make test` made on a clean clone of commit 5bcebf3 at the corners tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C).
 signoff labels these rows "on the schematic" because the kit cells stay schematics; its netlist folder holds the extracted notfa_core that every row simulated.
 Worst means the worst over those corners, and the sigma rows use 30 fixed-seed mismatch samples at each corner.
-In that run the transfer ramp still had 1 mV steps and timed out, so transitions was not measured there. The figure given is from the 2 mV ramp at tt (`signoff sim signoff/notfa.toml transfer --corner tt`) and from the crossing runs of `make crossings` on the 1 mV ramp.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
 | Conversion at tt (convert_tt) | 0 codes | 0 | tt | met |
 | Conversion at every corner (convert) | 0 codes | 0 | all | met |
-| Transitions on a slow ramp | 0.2 LSB | 0.028 LSB at tt, at most 0.035 LSB at the crossings | tt | met where measured |
-| Offset sigma, comparators 1 to 7 | 10 mV | 5.0 to 7.8 mV | ff_hot, tt | met |
+| Transitions on a slow ramp, 2 mV steps | 0.2 LSB | 0.057 LSB | ss_cold | met |
+| Offset sigma, comparators 1 to 7 | 10 mV | 4.5 to 8.5 mV | ff_hot, ss_cold | met |
 | Full-scale step, 100 cycles | 0 codes | 0 | all | met |
 | Late move, 10 mV past each tap 4 ns before the falling edge | 0 codes | 7 | tt | out of reach, pending |
-| Power at tt and 100 MS/s | 0.8 mW | 0.692 mW | tt | met |
-| Largest nominal offset (systematic_offset) | 3 mV | 4.20 mV | ff_hot | missed, pending |
-| Largest abs(V_M - V_o0) (squarer_match) | 60 mV | 38.5 mV | ff_hot | met |
-| Core alone: DRC, LVS, extraction (signoff/notfa_core.toml) | 0 errors, match | clean, match | | met |
-| Core alone: nominal offset (core_offset) | 3 mV | 4.20 mV | ff_hot | missed, pending |
+| Power at tt and 100 MS/s | 0.8 mW | 0.727 mW | tt | met |
+| Largest nominal offset (systematic_offset) | 3 mV | 2.67 mV | ff_hot | met |
+| Largest abs(V_M - V_o0) (squarer_match) | 60 mV | 28.0 mV | ff_hot | met |
+| Core alone: DRC, LVS, extraction, nominal offset (signoff/notfa_core.toml) | 3 mV | 2.67 mV | ff_hot | SIGNOFF PASS |
 | Model, logic and flow rows | | | | not built yet, pending |
 
-The drawn core is 6542 um2, and Magic extracts 747 fF of wiring in all, 8.4 to 10.5 fF on each o and 40 fF on vin.
-The largest nominal offset is 0.97, 1.11, 0.57 and 4.20 mV at tt, ss_cold, ss_hot and ff_hot. At ff_hot the squarer's V_M sits 35 to 38 mV above V_o0, where the comparator's gain is about 8.5 (doc/failures.md).
-That run took 40 minutes on 8 cores, against the 30 that CI aims at, and the pending list says so.
+The drawn core is 6542 um2, and Magic extracts 763 fF of wiring in all, 8.5 to 10.5 fF on each o, 2.5 fF on each t and 40 fF on vin.
+The largest nominal offset is 0.52, 1.42, 1.10 and 2.67 mV at tt, ss_cold, ss_hot and ff_hot.
+The whole CI run took 31.6 minutes on 8 cores, against the 30 that CI aims at, and the pending list says so.
+The overdrive sweep and the crossings below were run on commit 6571f03, before the stack went to 3.3 um fingers and comparators 3 and 4 to 50 uA, and have not been rerun since.
 The late move is out of reach within this architecture (doc/late_move.md).
 `make overdrive` ran the decision bench on the extracted core at each corner and overdrive, and recorded the least overdrive at which that overdrive and every larger one of the sweep were latched right 4 ns before the falling edge:
 
