@@ -20,6 +20,7 @@ foreach k 1 2 3 4 5 6 7
   let lows[$k - 1] = coarse - 5m
 end
 set coarse = $curplot
+set level = "$&half"
 
 * PER TAP
 * The tap is read where t crosses, so ladder error stays out of the comparator offset.
@@ -27,10 +28,8 @@ foreach k 1 2 3 4 5 6 7
   setplot $coarse
   let low = lows[$k - 1]
   let high = low + 10m
-  let level = half
   set low = "$&low"
   set high = "$&high"
-  set level = "$&level"
   dc vinsrc $low $high 0.2m
   meas dc cross find v(vin) when v(t$k)=$level rise=1
   meas dc tap find v(xcore.tap$k) when v(t$k)=$level rise=1
