@@ -1,4 +1,5 @@
 SIGNOFF ?= signoff
+JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all conversion test unit layout picture pending crossings saturation chain overdrive clean
@@ -55,7 +56,7 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),\
 
 crossings: layout
 	@mkdir -p build/crossings
-	@printf '%s\n' $(CROSSING_RUNS) | xargs -P 4 -I RUN sh -c '\
+	@printf '%s\n' $(CROSSING_RUNS) | xargs -P $(JOBS) -I RUN sh -c '\
 		run=RUN; IFS=:; set -- $$run; IFS=" "; out=build/crossings/$$2_$$3$${4:+_$${4#vdd=}}; \
 		if $(SIGNOFF) sim $$1 $$2 --corner $$3 $${4:+--at $$4} --samples 0 --out $$out > $$out.log 2>&1; \
 		then grep -E "^(row|$$2 )" $$out.log | cut -c1-400 | sed "s|^|$$3 $$4: |"; else echo "$$2 $$3 $$4: run failed, see $$out.log"; fi'
@@ -73,7 +74,7 @@ chain:
 	done
 
 # OVERDRIVE SWEEP
-# Not run by CI: the decision bench at every corner and overdrive, two runs at a time. A run
+# Not run by CI: the decision bench at every corner and overdrive, JOBS runs at a time. A run
 # whose row is missed exits non-zero, so its status is ignored here and overdrive.tcl judges
 # the logs, failing on any run that left none.
 OVERDRIVE_CORNERS := tt ss_cold ss_hot ff_hot
@@ -82,7 +83,7 @@ OVERDRIVE_RUNS := $(foreach corner,$(OVERDRIVE_CORNERS),$(foreach value,$(OVERDR
 
 overdrive: layout
 	rm -rf build/overdrive
-	$(MAKE) --no-print-directory -j2 $(OVERDRIVE_RUNS)
+	$(MAKE) --no-print-directory -j$(JOBS) $(OVERDRIVE_RUNS)
 	tclsh scripts/overdrive.tcl build/overdrive "$(OVERDRIVE_CORNERS)" "$(OVERDRIVES)"
 
 build/overdrive/%/sim.log:

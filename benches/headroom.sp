@@ -7,7 +7,9 @@ save vin vdd vrp vrn
 foreach k 1 2 3 4 5 6 7
   save xcore.o$k t$k xcore.tail$k xcore.tap$k
 end
-dc vinsrc 0.25 0.95 0.25m
+* Steps of 0.5 mV. At tt they moved every V_M gap by less than 0.5 mV from a 0.25 mV sweep, which
+* took twice the run time.
+dc vinsrc 0.25 0.95 0.5m
 
 * PER TAP
 * V_o0 and A_v at vin = tap, V_M where t crosses vdd/2, the high rest one LSB below the tap.

@@ -9,16 +9,17 @@ foreach k 1 2 3 4 5 6 7
 end
 
 * COARSE SWEEP
-* Steps of 5 mV find each crossing, and a 0.2 mV sweep of 10 mV around it measures it. One sweep
-* of the whole range at 0.25 mV took over two minutes a mismatch sample on the extracted core.
-dc vinsrc 0.25 0.95 5m
+* Steps of 5 mV find the step in which each crossing lies, and a 0.2 mV sweep of that step, with
+* 0.4 mV either side, measures it. One sweep of the whole range at 0.25 mV took over two minutes a
+* mismatch sample on the extracted core.
+dc vinsrc 0.3 0.9 5m
 let half = v(vdd)[0]/2
 let lows = unitvec(7)*0
-let offsets = unitvec(7)*0
 foreach k 1 2 3 4 5 6 7
   meas dc coarse find v(vin) when v(t$k)=$&half rise=1
-  let lows[$k - 1] = coarse - 5m
+  let lows[$k - 1] = 0.3 + 5m*floor((coarse - 0.3)/5m) - 0.4m
 end
+let offsets = unitvec(7)*0
 set coarse = $curplot
 set level = "$&half"
 
@@ -27,7 +28,7 @@ set level = "$&half"
 foreach k 1 2 3 4 5 6 7
   setplot $coarse
   let low = lows[$k - 1]
-  let high = low + 10m
+  let high = low + 5.8m
   set low = "$&low"
   set high = "$&high"
   dc vinsrc $low $high 0.2m

@@ -143,14 +143,13 @@ proc pfet_units {name x fingers} {
 }
 
 # COMPARATOR SLICE
-proc slice {name units wpair lpair wload well} {
+proc slice {name units wpair lpair wload load_fingers well} {
     global plan
     start_cell $name
     # A tail of more than five units widens the slice. Pair, load and squarer move right with the
     # extra width, so that the squarer's vdd riser stays clear of the tail's drain strap.
     set width [expr {max($plan(slice_width), ceil(2 * (2 * $units * 0.79 + 1.1) * 2) / 2.0)}]
     set shift [expr {$width - $plan(slice_width)}]
-    set load_fingers [expr {$wload > 14 ? 6 : 4}]
     set xc [expr {$plan(pair_x) + $shift}]
     foreach key {pull_x stack_a stack_b t_x vdd_x o_jog} {
         set at($key) [expr {$plan($key) + $shift}]
@@ -350,16 +349,34 @@ proc bias {} {
 }
 
 # BANK
-# Comparator k: tail units of 10 uA, pair width and length, load width, pair well
-set comparators {
-    1 {6 20 0.75 16.8 vdd}
-    2 {4 16 0.75 11.2 vdd}
-    3 {5 16 0.75 14 vdd}
-    4 {5 16 0.75 14 vdd}
-    5 {4 16 0.5 11.2 tail}
-    6 {4 16 0.5 11.2 tail}
-    7 {7 20 0.5 19.6 tail}
+# The sizes are read from the comparator instances of spice/notfa_core.spice, with the
+# subcircuit's defaults, so the drawing and the netlist that LVS holds it to share one table.
+proc read_comparators {folder} {
+    set sizes {}
+    foreach name {notfa_comparator notfa_core} {
+        set file [open [file join $folder $name.spice]]
+        set lines [split [read $file] \n]
+        close $file
+        foreach line $lines {
+            if {[regexp {^\.subckt notfa_comparator (.*)$} $line -> fields]} {
+                set defaults [lsearch -all -inline $fields *=*]
+            } elseif {[regexp {^xc([1-7]) (.*) notfa_comparator(.*)$} $line -> k nodes fields]} {
+                set values [dict create]
+                foreach pair [concat $defaults $fields] {
+                    lassign [split $pair =] key value
+                    dict set values $key $value
+                }
+                set well [expr {[lindex $nodes 3] eq "vdd" ? "vdd" : "tail"}]
+                dict set sizes $k [list {*}[dict values [dict filter $values key units wpair lpair wload lfingers]] $well]
+            }
+        }
+    }
+    if {[dict size $sizes] != 7} {
+        error "found [dict size $sizes] of the seven comparators in $folder"
+    }
+    return [lsort -stride 2 -integer $sizes]
 }
+set comparators [read_comparators [file join [file dirname [info script]] .. spice]]
 
 # Slice k is drawn at slice_x(k), with its tap and t stubs at tap_x(k) and t_x(k).
 proc bank {} {
