@@ -44,7 +44,7 @@ The benches in the last column run in ``signoff run signoff/notfa.toml``, on the
    * - R6
      - A 700-cycle transfer ramp at every corner, rerun by the model bench and a fault, needs 170 to 300 core-minutes against 240.
      - Erodes margin, risks a time-out
-     - A ramp of 41 conversions around each tap (now 21 in 2 mV steps, because the extracted core runs slower), a maximum time step in every transient, faults aimed at short benches.
+     - A ramp of 41 conversions around each tap in 1 mV steps, a maximum time step in every transient (200 ps in the step and transfer decks, 20 ps in the decision deck, which reads timing, and the short conversion deck), faults aimed at short benches.
      - The CI log prints the time of each signoff run; each bench's run folder holds its log.
    * - R7
      - All seven pairs kick their taps together on a full-scale step, and the taps take about 2.6 ns to settle to 1 mV.
@@ -74,7 +74,7 @@ The benches in the last column run in ``signoff run signoff/notfa.toml``, on the
    * - F4
      - The squarer's comment claimed the stack runs at the load's current density, the notes gave the pull-up as 0.42/4, and an ideal-source check in the notes did not reproduce.
      - Erodes trust in the notes
-     - Comments and doc/failures.md now say what the netlist does. The ideal-source check was rerun (-30, -3, -35 and -62 mV at tt, ss_cold, ss_hot and ff_hot). Two-in-series stacks at L = 0.18 were tried at four corners and tracked worse with the lvt pull-up (51 mV at ff_hot), so the single-device stack stays (now 5.8/0.15 in two fingers, doc/failures.md).
+     - Comments and doc/failures.md now say what the netlist does. The ideal-source check was rerun (-30, -3, -35 and -62 mV at tt, ss_cold, ss_hot and ff_hot). Two-in-series stacks at L = 0.18 were tried at four corners and tracked worse with the lvt pull-up (51 mV at ff_hot), so the stack stays at L = 0.15 (now two series devices of 6.6/0.15, each in two fingers of 3.3 um, doc/failures.md).
      - ``headroom`` and ``offset`` at four corners, rows squarer_match and systematic_offset.
    * - F5
      - The review table said the plan was reviewed by people.

@@ -105,9 +105,8 @@ Worst means the worst over those corners, and the sigma rows use 30 fixed-seed m
 The drawn core is 6542 um2, and Magic extracts 763 fF of wiring in all, 8.5 to 10.5 fF on each o, 2.5 fF on each t and 40 fF on vin.
 The largest nominal offset is 0.52, 1.42, 1.10 and 2.67 mV at tt, ss_cold, ss_hot and ff_hot.
 The whole CI run took 31.6 minutes on 8 cores, against the 30 that CI aims at, and the pending list says so.
-The overdrive sweep and the crossings below were run on commit 6571f03, before the stack went to 3.3 um fingers and comparators 3 and 4 to 50 uA, and have not been rerun since.
 The late move is out of reach within this architecture (doc/late_move.md).
-`make overdrive` ran the decision bench on the extracted core at each corner and overdrive, and recorded the least overdrive at which that overdrive and every larger one of the sweep were latched right 4 ns before the falling edge:
+`make overdrive` ran the decision bench on the extracted core of commit 421e368 at each corner and overdrive, and recorded the least overdrive at which that overdrive and every larger one of the sweep were latched right 4 ns before the falling edge:
 
 | Corner | Least overdrive upward | Least overdrive downward |
 |---|---|---|
@@ -116,17 +115,17 @@ The late move is out of reach within this architecture (doc/late_move.md).
 | ss_hot | above 40 mV | above 40 mV |
 | ff_hot | 30 mV | 40 mV |
 
-`make crossings` ran every transistor bench once on the extracted core at the crossings of process against supply (ff_hot at 1.71 V, ss_cold at 1.89 V) and of transistors against passives (benches/crossings.toml), with nominal devices:
+`make crossings` ran every transistor bench once on the extracted core of commit 421e368 at the crossings of process against supply (ff_hot at 1.71 V, ss_cold at 1.89 V) and of transistors against passives (benches/crossings.toml), with nominal devices:
 
 | Crossing | Conversion errors | Transitions (LSB) | Step errors | Power (mW) | Late move errors up / down | Largest offset (mV) | Largest abs(V_M - V_o0) (mV) |
 |---|---|---|---|---|---|---|---|
-| ff_hot, 1.71 V | 0 | 0.014 | 0 | 0.707 | 6 / 7 | 1.63 | 17.3 |
-| ss_cold, 1.89 V | 0 | 0.014 | 0 | 0.698 | 7 / 7 | 0.72 | 12.7 |
-| ss_cold, low resistors and capacitors | 0 | 0.035 | 0 | 0.629 | 7 / 7 | 1.13 | 21.0 |
-| ff_hot at 1.71 V, high resistors and capacitors | 0 | 0.022 | 0 | 0.683 | 3 / 7 | 1.77 | 18.5 |
-| tt, high resistors and capacitors | 0 | 0.009 | 0 | 0.684 | 7 / 7 | 0.96 | 14.8 |
+| ff_hot, 1.71 V | 0 | 0.007 | 0 | 0.746 | 7 / 7 | 0.50 | 7.2 |
+| ss_cold, 1.89 V | 0 | 0.022 | 0 | 0.733 | 7 / 7 | 0.37 | 7.0 |
+| ss_cold, low resistors and capacitors | 0 | 0.041 | 0 | 0.659 | 7 / 7 | 1.43 | 25.8 |
+| ff_hot at 1.71 V, high resistors and capacitors | 0 | 0.010 | 0 | 0.721 | 6 / 7 | 0.60 | 8.6 |
+| tt, high resistors and capacitors | 0 | 0.012 | 0 | 0.719 | 7 / 7 | 0.51 | 8.5 |
 
-Every row but the late move holds at the crossings. The headroom bench's least drops there are 328 mV of V_SD on MV, 137 mV on MT (ss_cold with low resistors), and 179 mV of o's high rest above V_M.
+Every row but the late move holds at the crossings. The headroom bench's least drops there are 328 mV of V_SD on MV (ff_hot at 1.71 V with high resistors), 137 mV on MT (ss_cold with low resistors), and 191 mV of o's high rest above V_M.
 
 The list of open items is signoff/pending, which `make test` prints.
 

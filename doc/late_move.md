@@ -3,7 +3,7 @@
 The row late_move asks that an input moving from one LSB below a tap to 10 mV past it, 4 ns before the falling edge of clk, be latched right.
 GATE falls 4.15 ns after the move at tt and 4.19 ns at ss_cold, and t must cross vdd/2 somewhat before that to pass buf_1 and meet the latch's setup.
 The row is missed at every corner, and within this architecture at 0.8 mW it is out of reach.
-This note gives the reason, the overdrive that each corner does latch in time, and the attempts that were made. Its figures come from the design of commit 6571f03 (squarer with one 0.42/1 lvt pull-up and a 5.8/0.15 stack in two fingers, tails of 60, 40, 40, 40, 40, 40 and 70 uA). The later 3.3 um stack fingers and 50 uA on comparators 3 and 4 have not been run through the chain analysis or the overdrive sweep.
+This note gives the reason, the overdrive that each corner does latch in time, and the attempts that were made. Its figures come from the design of commit 421e368 (squarer with one 0.42/1 lvt pull-up and a stack of two 6.6/0.15 devices in 3.3 um fingers, tails of 60, 40, 50, 50, 40, 40 and 70 uA).
 The small-signal figures of the chain come from the schematic, since their probes need the schematic's device names; the decision and overdrive figures come from the extracted core. Each table names its run.
 
 ## Gain and bandwidth of the chain
@@ -31,31 +31,31 @@ At tt (schematic, `signoff sim benches/schematic.toml chain --corner tt --schema
 
 | Tap | gm (uA/V) | C_o (fF) | A_v | GBW1 (GHz) | A_v f_-3dB (GHz) | Squarer gain | Squarer f_-3dB (MHz) | GBW2 (GHz) | Chain (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 284 | 171 | 17.8 | 0.264 | 0.259 | 70 | 55.2 | 3.89 | 2.98 |
-| 2 | 198 | 159 | 19.7 | 0.199 | 0.195 | 70 | 55.2 | 3.88 | 3.44 |
-| 3 | 196 | 158 | 20.8 | 0.198 | 0.194 | 70 | 55.2 | 3.88 | 3.44 |
-| 4 | 194 | 157 | 21.6 | 0.196 | 0.193 | 70 | 55.2 | 3.89 | 3.46 |
-| 5 | 200 | 164 | 14.9 | 0.195 | 0.190 | 70 | 55.2 | 3.89 | 3.47 |
-| 6 | 199 | 163 | 15.6 | 0.195 | 0.190 | 70 | 55.2 | 3.88 | 3.47 |
-| 7 | 314 | 178 | 15.4 | 0.281 | 0.275 | 70 | 55.2 | 3.89 | 2.89 |
+| 1 | 284 | 193 | 18.0 | 0.234 | 0.230 | 71 | 51.9 | 3.70 | 3.24 |
+| 2 | 198 | 180 | 19.9 | 0.176 | 0.173 | 71 | 51.9 | 3.70 | 3.74 |
+| 3 | 226 | 184 | 19.9 | 0.196 | 0.193 | 71 | 51.8 | 3.70 | 3.54 |
+| 4 | 223 | 183 | 20.5 | 0.194 | 0.191 | 71 | 51.8 | 3.70 | 3.56 |
+| 5 | 200 | 185 | 14.9 | 0.172 | 0.168 | 71 | 51.8 | 3.70 | 3.78 |
+| 6 | 199 | 184 | 15.6 | 0.172 | 0.168 | 71 | 51.8 | 3.70 | 3.78 |
+| 7 | 313 | 200 | 15.4 | 0.249 | 0.244 | 71 | 51.8 | 3.70 | 3.15 |
 
 At ss_cold (schematic, `signoff sim benches/schematic.toml chain --corner ss_cold --schematic`):
 
 | Tap | gm (uA/V) | C_o (fF) | A_v | GBW1 (GHz) | A_v f_-3dB (GHz) | Squarer gain | Squarer f_-3dB (MHz) | GBW2 (GHz) | Chain (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 330 | 237 | 22.0 | 0.221 | 0.217 | 100 | 16.7 | 1.67 | 4.97 |
-| 2 | 228 | 225 | 23.5 | 0.162 | 0.159 | 99 | 16.7 | 1.66 | 5.82 |
-| 3 | 225 | 224 | 23.9 | 0.159 | 0.157 | 99 | 16.7 | 1.66 | 5.86 |
-| 4 | 220 | 223 | 24.2 | 0.157 | 0.155 | 99 | 16.7 | 1.66 | 5.91 |
-| 5 | 235 | 231 | 17.8 | 0.162 | 0.158 | 99 | 16.7 | 1.66 | 5.82 |
-| 6 | 232 | 231 | 18.3 | 0.160 | 0.157 | 99 | 16.7 | 1.66 | 5.85 |
-| 7 | 367 | 237 | 17.9 | 0.247 | 0.241 | 99 | 16.7 | 1.66 | 4.71 |
+| 1 | 330 | 267 | 22.0 | 0.197 | 0.194 | 100 | 16.0 | 1.59 | 5.40 |
+| 2 | 228 | 252 | 23.5 | 0.144 | 0.142 | 100 | 15.9 | 1.59 | 6.31 |
+| 3 | 259 | 258 | 22.8 | 0.160 | 0.157 | 100 | 15.9 | 1.59 | 5.99 |
+| 4 | 254 | 257 | 23.1 | 0.157 | 0.155 | 100 | 16.0 | 1.59 | 6.04 |
+| 5 | 235 | 260 | 17.9 | 0.144 | 0.141 | 100 | 15.9 | 1.59 | 6.32 |
+| 6 | 232 | 259 | 18.3 | 0.142 | 0.140 | 100 | 16.0 | 1.59 | 6.35 |
+| 7 | 367 | 269 | 17.9 | 0.217 | 0.213 | 100 | 16.0 | 1.59 | 5.14 |
 
 The two columns for GBW1 agree within 3 %, so the comparator does behave as one pole on C_o.
-C_o is 157 to 237 fF and not the 34 fF of the plan. The difference comes from the squarer, whose gain at V_M is 70 at tt and 99 at ss_cold, so that the gate-drain capacitance of its input devices appears on o multiplied by that gain.
+C_o is 180 to 269 fF and not the 34 fF of the plan. The difference comes from the squarer, whose gain at V_M is 71 at tt and 100 at ss_cold, so that the gate-drain capacitance of its input devices appears on o multiplied by that gain.
 Away from V_M the squarer's gain and this part of C_o are far smaller.
-GBW1 falls by a fifth from tt to ss_cold, while the squarer's pole falls from 55 MHz to 17 MHz and its GBW from 3.9 to 1.7 GHz, which accounts for most of the longer chain at ss_cold.
-The chain alone takes 2.9 to 3.5 ns at tt and 4.7 to 5.9 ns at ss_cold, against the 4.15 and 4.19 ns before GATE falls.
+GBW1 falls by about a sixth from tt to ss_cold, while the squarer's pole falls from 52 MHz to 16 MHz and its GBW from 3.7 to 1.6 GHz, which accounts for most of the longer chain at ss_cold.
+The chain alone takes 3.2 to 3.8 ns at tt and 5.1 to 6.4 ns at ss_cold, against the 4.15 and 4.19 ns before GATE falls.
 These are small-signal figures at the decision point. A late move starts with o far from V_M, one LSB on the other side, and the decision bench below measures the whole large-signal path.
 
 ## Input settling and tap kick
@@ -66,32 +66,32 @@ vin is the time from the start of the upward move to vin at tap + 9 mV, and the 
 
 | Tap | vin, tt (ns) | kick up, tt (mV) | kick down, tt (mV) | vin, ss_cold (ns) | kick up, ss_cold (mV) | kick down, ss_cold (mV) |
 |---|---|---|---|---|---|---|
-| 1 | 2.22 | 5.5 | 7.2 | 2.08 | 4.7 | 6.6 |
-| 2 | 2.16 | 9.2 | 11.2 | 2.01 | 8.0 | 10.1 |
-| 3 | 1.95 | 11.3 | 13.2 | 1.76 | 9.7 | 11.6 |
-| 4 | 1.69 | 11.9 | 14.0 | 1.51 | 10.2 | 12.5 |
-| 5 | 1.43 | 11.8 | 13.9 | 1.26 | 10.3 | 12.7 |
-| 6 | 0.85 | 10.9 | 12.6 | 0.68 | 9.6 | 11.5 |
-| 7 | 0.49 | 7.8 | 8.5 | 0.47 | 6.7 | 7.4 |
+| 1 | 2.23 | 5.4 | 7.2 | 2.09 | 4.7 | 6.6 |
+| 2 | 2.19 | 9.1 | 11.3 | 2.03 | 8.0 | 10.3 |
+| 3 | 1.97 | 11.4 | 13.7 | 1.80 | 9.9 | 12.2 |
+| 4 | 1.73 | 12.1 | 14.5 | 1.54 | 10.4 | 13.1 |
+| 5 | 1.45 | 11.9 | 14.2 | 1.27 | 10.5 | 12.9 |
+| 6 | 0.68 | 11.0 | 12.6 | 0.64 | 9.7 | 11.5 |
+| 7 | 0.49 | 7.8 | 8.4 | 0.47 | 6.7 | 7.4 |
 
 The bottom taps see vin latest, because there vin lies below most of the other taps, whose input devices then carry their tail current and load vin with their whole gate capacitance.
-The middle taps are kicked most, up to 14 mV at tt, because the ladder's source resistance is highest there (4 kohm at tap 4).
-The kick has died out by the falling edge: the real overdrive at GATE is within 0.4 mV of 10 mV on every tap, so the moves are counted from the taps as the judge counts them.
+The middle taps are kicked most, up to 14.5 mV at tt, because the ladder's source resistance is highest there (4 kohm at tap 4).
+The kick has died out by the falling edge: the real overdrive at GATE is within 0.45 mV of 10 mV on every tap, so the moves are counted from the taps as the judge counts them.
 
-The times to o at V_M and t at vdd/2 in the same runs (decide_ns 7.53 ns at tt and 9.82 ns at ss_cold):
+The times to o at V_M and t at vdd/2 in the same runs (decide_ns 7.44 ns at tt and 9.77 ns at ss_cold):
 
 | Tap | o, tt (ns) | t, tt (ns) | o, ss_cold (ns) | t, ss_cold (ns) | Real overdrive up / down, tt (mV) | Real overdrive up / down, ss_cold (mV) |
 |---|---|---|---|---|---|---|
-| 1 | 3.52 | 5.12 | 4.33 | 7.46 | 10.09 / 10.18 | 10.04 / 10.12 |
-| 2 | 4.63 | 6.39 | 5.56 | 8.86 | 10.05 / 10.27 | 10.03 / 10.20 |
-| 3 | 5.21 | 6.97 | 6.03 | 9.35 | 10.06 / 10.38 | 10.05 / 10.30 |
-| 4 | 5.77 | 7.53 | 6.50 | 9.82 | 10.08 / 10.14 | 10.07 / 10.13 |
-| 5 | 4.38 | 6.15 | 5.28 | 8.70 | 10.08 / 10.19 | 10.09 / 10.19 |
-| 6 | 4.80 | 6.57 | 5.60 | 9.01 | 10.01 / 10.07 | 10.03 / 10.05 |
-| 7 | 4.05 | 5.63 | 4.61 | 7.78 | 9.99 / 10.02 | 9.99 / 10.00 |
+| 1 | 3.78 | 5.51 | 4.59 | 7.95 | 10.10 / 10.19 | 10.04 / 10.13 |
+| 2 | 5.03 | 6.93 | 5.95 | 9.50 | 10.06 / 10.29 | 10.03 / 10.23 |
+| 3 | 5.09 | 6.91 | 5.85 | 9.31 | 10.08 / 10.44 | 10.07 / 10.36 |
+| 4 | 5.62 | 7.44 | 6.30 | 9.77 | 10.10 / 10.20 | 10.09 / 10.20 |
+| 5 | 4.77 | 6.70 | 5.68 | 9.36 | 10.10 / 10.23 | 10.10 / 10.23 |
+| 6 | 5.22 | 7.14 | 6.02 | 9.69 | 10.01 / 10.09 | 10.03 / 10.06 |
+| 7 | 4.34 | 6.05 | 4.90 | 8.29 | 10.00 / 10.03 | 9.99 / 10.01 |
 
-The chain estimate plus the vin time of tap 4 (3.46 + 1.69 = 5.2 ns at tt, 5.91 + 1.51 = 7.4 ns at ss_cold) is 2.4 ns short of its measured t at both corners (7.5 and 9.8 ns).
-The small-signal figures therefore account for about two thirds of the delay.
+The chain estimate plus the vin time of tap 4 (3.56 + 1.73 = 5.3 ns at tt, 6.04 + 1.54 = 7.6 ns at ss_cold) is 2.2 ns short of its measured t at both corners (7.44 and 9.77 ns).
+The small-signal figures therefore account for about 70 % of the delay.
 The rest is the large-signal start, since o begins one LSB on the other side of V_M and must first slew back to it, and the wire loads of the extracted core, which the schematic chain does not carry.
 
 ## Overdrive that is latched
@@ -101,13 +101,13 @@ In its run on the extracted core (`make overdrive`, which runs `signoff sim sign
 
 | Corner | Least overdrive upward | Least overdrive downward | Errors at 10 mV | Errors at 15 mV | Errors at 20 mV | Errors at 30 mV | Errors at 40 mV |
 |---|---|---|---|---|---|---|---|
-| tt | 40 mV | 40 mV | 7 up, 7 down | 7 up, 7 down | 6 up, 7 down | 2 up, 3 down | 0 up, 0 down |
-| ss_cold | above 40 mV | 40 mV | 7 up, 7 down | 7 up, 7 down | 7 up, 6 down | 7 up, 3 down | 7 up, 0 down |
-| ss_hot | above 40 mV | above 40 mV | 7 up, 7 down | 7 up, 7 down | 7 up, 7 down | 6 up, 6 down | 4 up, 3 down |
-| ff_hot | 30 mV | 40 mV | 5 up, 7 down | 2 up, 7 down | 1 up, 7 down | 0 up, 5 down | 0 up, 0 down |
+| tt | 40 mV | 40 mV | 7 up, 7 down | 7 up, 7 down | 7 up, 7 down | 5 up, 5 down | 0 up, 0 down |
+| ss_cold | above 40 mV | 40 mV | 7 up, 7 down | 7 up, 7 down | 7 up, 7 down | 7 up, 3 down | 7 up, 0 down |
+| ss_hot | above 40 mV | above 40 mV | 7 up, 7 down | 7 up, 7 down | 7 up, 7 down | 7 up, 6 down | 6 up, 3 down |
+| ff_hot | 30 mV | 40 mV | 6 up, 7 down | 4 up, 7 down | 1 up, 7 down | 0 up, 5 down | 0 up, 0 down |
 
 tt latches both directions from 40 mV, ff_hot upward from 30 mV and downward at 40 mV, and ss_cold downward at 40 mV. ss_hot latches neither direction within the sweep.
-The difference between the directions follows the place of V_M against V_o0, which the headroom bench gives as 16 to 21 mV below it at ss_cold and 11 to 19 mV above it at tt and ff_hot (the crossing runs of `make crossings` with low and high resistors, extracted core). Where V_M is lower, o has further to fall on an upward move, and where it is higher, further to rise on a downward one.
+The difference between the directions follows the place of V_M against V_o0, which the headroom bench gives as 21 to 26 mV below it at ss_cold, 10 to 16 mV below at ss_hot, 4 to 9 mV above at tt and 23 to 28 mV above at ff_hot (the sign-off run of commit 5bcebf3 on a clean clone, extracted core, whose circuit and layout are those of this note). Where V_M is lower, o has further to fall on an upward move, and where it is higher, further to rise on a downward one.
 
 ## Recorded attempts
 
@@ -120,7 +120,7 @@ Three attempts were run again on today's bench, at tt and ss_cold on the schemat
 | late_move, attempt 2 | Short and wide pairs at the same gate area | 6.06 ns | 8.21 ns | 7 / 7 at both |
 | late_move, attempt 3 | All seven tails at 50 uA (350 uA) | 7.10 ns | 9.00 ns | 7 / 7 at both |
 
-The design of commit 6571f03 gives 7.53 ns at tt and 9.82 ns at ss_cold on the same bench, on the extracted core.
+The design of commit 421e368 gives 7.44 ns at tt and 9.77 ns at ss_cold on the same bench, on the extracted core.
 None of the attempts brings a single tap under GATE at ss_cold.
 
 ## Trials of the design review
@@ -130,10 +130,10 @@ The design review of the first cut, finding F1, records trials made outside the 
 ## What 4 ns would need
 
 At ss_cold the gain must be built in about 2.5 ns, the 4.19 ns to GATE less 1.5 ns of vin settling on tap 4 and the latch's setup.
-Since the chain time scales as 1 / sqrt(GBW1 GBW2), the small-signal chain of tap 4 (5.9 ns) asks for about 5.6 times the GBW product, the measured 8.3 ns from vin to t on the extracted core for about 11 times, and the review's estimate from 0.7 and 0.8 GHz for about four times.
+Since the chain time scales as 1 / sqrt(GBW1 GBW2), the small-signal chain of tap 4 (6.0 ns) asks for about 5.8 times the GBW product, the measured 8.2 ns from vin to t on the extracted core for about 11 times, and the review's estimate from 0.7 and 0.8 GHz for about four times.
 Either is out of reach here.
 
-- More tail current raises GBW1 at best in proportion, and 330 of the 336 uA that 0.8 mW allows are already spent (attempt 3 adds 20 uA for under 1 ns).
+- More tail current raises GBW1 at best in proportion, and the 350 uA of tails already take the converter to 0.727 mW of the 0.8 mW at tt (the same sign-off run), which leaves about 40 uA, a tenth more current.
 - A faster squarer lowers its gain or moves V_M off V_o0, which the squarer_match and systematic_offset rows hold (the design failures, entry on the fast squarer that sat 100 mV above V_o0).
 - A wider pair adds to C_o and to the load on vin in the same measure as to gm.
 
