@@ -84,7 +84,7 @@ Every row of signoff/notfa.toml simulates the extracted core.
 
 ## Results
 
-The figures below come from the extracted core (Magic, capacitance only) with the kit cells as schematics, in the run `signoff run signoff/notfa.toml` that `make test` made on a clean clone of commit 5bcebf3 at the corners tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C).
+The figures below come from the extracted core (Magic, capacitance only) with the kit cells as schematics, in the run `signoff run signoff/notfa.toml` that `make test` made on a clean clone of commit 43b513e at the corners tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C).
 signoff labels these rows "on the schematic" because the kit cells stay schematics; its netlist folder holds the extracted notfa_core that every row simulated.
 Worst means the worst over those corners, and the sigma rows use 30 fixed-seed mismatch samples at each corner.
 
@@ -92,19 +92,19 @@ Worst means the worst over those corners, and the sigma rows use 30 fixed-seed m
 |---|---|---|---|---|
 | Conversion at tt (convert_tt) | 0 codes | 0 | tt | met |
 | Conversion at every corner (convert) | 0 codes | 0 | all | met |
-| Transitions on a slow ramp, 2 mV steps | 0.2 LSB | 0.057 LSB | ss_cold | met |
+| Transitions on a slow ramp, 1 mV steps | 0.2 LSB | 0.045 LSB | ss_cold | met |
 | Offset sigma, comparators 1 to 7 | 10 mV | 4.5 to 8.5 mV | ff_hot, ss_cold | met |
 | Full-scale step, 100 cycles | 0 codes | 0 | all | met |
 | Late move, 10 mV past each tap 4 ns before the falling edge | 0 codes | 7 | tt | out of reach, pending |
-| Power at tt and 100 MS/s | 0.8 mW | 0.727 mW | tt | met |
+| Power at tt and 100 MS/s | 0.8 mW | 0.728 mW | tt | met |
 | Largest nominal offset (systematic_offset) | 3 mV | 2.67 mV | ff_hot | met |
-| Largest abs(V_M - V_o0) (squarer_match) | 60 mV | 28.0 mV | ff_hot | met |
+| Largest abs(V_M - V_o0) (squarer_match) | 60 mV | 27.7 mV | ff_hot | met |
 | Core alone: DRC, LVS, extraction, nominal offset (signoff/notfa_core.toml) | 3 mV | 2.67 mV | ff_hot | SIGNOFF PASS |
 | Model, logic and flow rows | | | | not built yet, pending |
 
 The drawn core is 6542 um2, and Magic extracts 763 fF of wiring in all, 8.5 to 10.5 fF on each o, 2.5 fF on each t and 40 fF on vin.
 The largest nominal offset is 0.52, 1.42, 1.10 and 2.67 mV at tt, ss_cold, ss_hot and ff_hot.
-The whole CI run took 31.6 minutes on 8 cores, against the 30 that CI aims at, and the pending list says so.
+The whole CI run took 27.3 minutes on 8 cores, within the 30 that CI aims at, while other jobs shared the cores.
 The late move is out of reach within this architecture (doc/late_move.md).
 `make overdrive` ran the decision bench on the extracted core of commit 421e368 at each corner and overdrive, and recorded the least overdrive at which that overdrive and every larger one of the sweep were latched right 4 ns before the falling edge:
 
