@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all conversion test unit layout picture pending crossings saturation chain overdrive clean
+.PHONY: all conversion test unit layout picture plots pending crossings saturation chain overdrive clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -23,6 +23,16 @@ layout:
 picture: layout
 	apt-get install -y -qq xvfb xauth netpbm >/dev/null
 	tclsh layout/picture.tcl build/gds/notfa_core.gds notfa_core doc/notfa_core.png 800
+
+# DATASHEET PLOTS
+# Not run by CI: the plots of doc/datasheet.md from the sign-off run in build/signoff/notfa, whose
+# name RUN gives (for example RUN="sign-off run of commit abc1234, extracted core").
+SPEC := build/signoff/notfa/spec
+
+plots:
+	test -n "$(RUN)"
+	apt-get install -y -qq gnuplot-nox >/dev/null
+	tclsh scripts/datasheet.tcl $(SPEC) doc "$(RUN)"
 
 # TESTS
 test: unit layout

@@ -45,7 +45,7 @@ The benches in the last column run in ``signoff run signoff/notfa.toml``, on the
      - A 700-cycle transfer ramp at every corner, rerun by the model bench and a fault, needs 170 to 300 core-minutes against 240.
      - Erodes margin, risks a time-out
      - A ramp of 41 conversions around each tap in 1 mV steps, a maximum time step in every transient (200 ps in the step and transfer decks, 20 ps in the decision deck, which reads timing, and the short conversion deck), faults aimed at short benches.
-     - The CI log prints the time of each signoff run; each bench's run folder holds its log.
+     - The CI log prints the time of each signoff run and of each bench; the model bench runs benches/transfer.sp at every corner, and the model fault reruns the model row alone.
    * - R7
      - All seven pairs kick their taps together on a full-scale step, and the taps take about 2.6 ns to settle to 1 mV.
      - Erodes margin
@@ -69,7 +69,7 @@ The benches in the last column run in ``signoff run signoff/notfa.toml``, on the
    * - F3
      - Every downward late move is wrong at every corner, and no row holds the downward direction.
      - Erodes the function
-     - errors_down stays printed, and the overdrive sweep records both directions.
+     - errors_down stays printed, and the overdrive sweep, the README and doc/datasheet.md give both directions.
      - ``decision`` prints errors_down; ``make overdrive`` records both directions.
    * - F4
      - The squarer's comment claimed the stack runs at the load's current density, the notes gave the pull-up as 0.42/4, and an ideal-source check in the notes did not reproduce.

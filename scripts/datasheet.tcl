@@ -1,0 +1,152 @@
+set corners {tt ss_cold ss_hot ff_hot}
+
+# FIGURES
+# A figure is a line "name = value" of a run's log, as ngspice's print and the code reader write it.
+proc read_figures {path names} {
+    if {![file isfile $path]} {
+        error "no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set figures [dict create]
+    foreach name $names {
+        if {![regexp -line "^[string map {. \\.} $name] = (\\S+)\$" $text -> value]} {
+            error "$path has no figure $name"
+        }
+        if {![string is double -strict $value]} {
+            error "$path gives $name as $value"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# The sigma rows of values.csv read: offset_sigma_K,"CORNER, sigma of 30 samples",VALUE,mV,NETLIST
+proc read_sigmas {path corners} {
+    if {![file isfile $path]} {
+        error "no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set sigmas [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^offset_sigma_([1-7]),"(\w+), sigma of \d+ samples",([^,]+),mV,} $line -> k corner value]} {
+            dict set sigmas $corner $k $value
+        }
+    }
+    foreach corner $corners {
+        foreach k {1 2 3 4 5 6 7} {
+            if {![dict exists $sigmas $corner $k]} {
+                error "$path has no sigma of comparator $k at $corner"
+            }
+        }
+    }
+    return $sigmas
+}
+
+proc names {pattern} {
+    lmap k {1 2 3 4 5 6 7} {string map [list K $k] $pattern}
+}
+
+# TABLES
+# One gnuplot data file per plot: a row per tap, a column group per corner.
+proc write_table {path rows} {
+    set channel [open $path w]
+    puts $channel [join $rows \n]
+    close $channel
+}
+
+proc tables {spec folder corners} {
+    set sigmas [read_sigmas [file join $spec values.csv] $corners]
+    set gates {}
+    foreach k {1 2 3 4 5 6 7} {
+        set transitions($k) $k
+        set offsets($k) $k
+        set decisions($k) $k
+    }
+    foreach corner $corners {
+        set transfer [read_figures [file join $spec transfer $corner post.log] [names tK_mv]]
+        set offset [read_figures [file join $spec offset $corner run.log] [names offsetK_mv]]
+        set decision [read_figures [file join $spec decision $corner run.log] [concat [names tK_ns] gate1_ns]]
+        foreach k {1 2 3 4 5 6 7} {
+            set ideal [expr {375.0 + 75.0 * ($k - 1)}]
+            set transition [dict get $transfer t${k}_mv]
+            lappend transitions($k) $transition [format %.3f [expr {$transition - $ideal}]]
+            lappend offsets($k) [dict get $offset offset${k}_mv] [dict get $sigmas $corner $k]
+            lappend decisions($k) [dict get $decision t${k}_ns]
+        }
+        lappend gates [dict get $decision gate1_ns]
+    }
+    foreach k {1 2 3 4 5 6 7} {
+        lappend decisions($k) [tcl::mathfunc::min {*}$gates]
+    }
+    foreach name {transitions offsets decisions} file {transfer offset decision} {
+        write_table [file join $folder $file.dat] [lmap k {1 2 3 4 5 6 7} {set ${name}($k)}]
+    }
+}
+
+# PLOTS
+proc plot_script {folder output label corners} {
+    set common "set terminal pngcairo size 720,440 font 'sans,10' noenhanced\nset grid\nset key top left\n"
+    set styles {1 2 3 4}
+    set script ""
+
+    append script $common "set output '[file join $output transfer.png]'\n"
+    append script "set multiplot layout 2,1 title 'Transfer characteristic, $label'\n"
+    append script "set xlabel 'vin (mV)'\nset ylabel 'code'\nset xrange \[300:900\]\nset yrange \[-0.5:7.5\]\n"
+    append script "ideal(x) = x < 375 ? 0 : (x >= 825 ? 7 : floor((x - 300) / 75))\nset samples 2000\n"
+    append script "plot ideal(x) title 'ideal' lc rgb 'gray' lw 2, '[file join $folder transfer.dat]' using 2:(\$1 - 0.5) title 'transitions at tt' with points pt 7 lc 1\n"
+    append script "set xlabel 'transition'\nset ylabel 'error (mV)'\nset xrange \[0.5:7.5\]\nset yrange \[*:*\]\nset key outside right\n"
+    set lines {}
+    foreach corner $corners style $styles {
+        set column [expr {2 * $style + 1}]
+        lappend lines "'[file join $folder transfer.dat]' using 1:$column title '$corner' with linespoints lc $style pt 7"
+    }
+    append script "plot [join $lines {, }]\nunset multiplot\n"
+
+    append script $common "set output '[file join $output offset.png]'\n"
+    append script "set title 'Comparator offset, nominal with 1 sigma of 30 samples, $label'\n"
+    append script "set xlabel 'comparator'\nset ylabel 'offset (mV)'\nset xrange \[0.5:7.5\]\nset yrange \[*:*\]\nset key outside right\n"
+    set lines {}
+    foreach corner $corners style $styles {
+        set column [expr {2 * $style}]
+        set shift [expr {($style - 2.5) * 0.12}]
+        lappend lines "'[file join $folder offset.dat]' using (\$1 + $shift):$column:[expr {$column + 1}] title '$corner' with yerrorbars lc $style pt 7"
+    }
+    append script "plot [join $lines {, }]\n"
+
+    append script $common "set output '[file join $output decision.png]'\n"
+    append script "set title 'Late move at 10 mV, t at vdd/2 after the move, $label'\n"
+    append script "set xlabel 'tap'\nset ylabel 'time after the move (ns)'\nset xrange \[0.5:7.5\]\nset yrange \[0:*\]\nset key outside right\n"
+    set lines {}
+    foreach corner $corners style $styles {
+        lappend lines "'[file join $folder decision.dat]' using 1:[expr {$style + 1}] title '$corner' with linespoints lc $style pt 7"
+    }
+    lappend lines "'[file join $folder decision.dat]' using 1:6 title 'GATE falls, earliest' with lines lc rgb 'black' dt 2"
+    append script "plot [join $lines {, }]\n"
+    return $script
+}
+
+if {[info script] eq $argv0} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh scripts/datasheet.tcl SPEC_FOLDER OUTPUT_FOLDER LABEL"
+        exit 2
+    }
+    lassign $argv spec output label
+    set folder [file join build datasheet]
+    file mkdir $folder
+    if {[catch {tables $spec $folder $corners} message]} {
+        puts stderr "datasheet: $message"
+        exit 1
+    }
+    set path [file join $folder plots.gp]
+    set channel [open $path w]
+    puts $channel [plot_script $folder $output $label $corners]
+    close $channel
+    if {[catch {exec gnuplot $path 2>@1} message]} {
+        puts stderr "datasheet: gnuplot failed: $message"
+        exit 1
+    }
+}

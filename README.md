@@ -3,6 +3,7 @@
 Notfa is a 3-bit, 100 MS/s flash converter on SKY130 for the fast transient path of a digitally controlled buck regulator.
 It converts its input between the references vrn = 0.3 V and vrp = 0.9 V in 75 mV steps, once per clock, and hands the controller a binary code half a clock after the input is taken.
 Every circuit is hand-written SPICE at transistor level on the kit's nfet_01v8, pfet_01v8 and pfet_01v8_lvt, with the latches and encoder from sky130_fd_sc_hd.
+The datasheet is doc/datasheet.md.
 
 ```
  vrp ─┬─ R8 ─ tap7 ─ R7 ─ ... ─ tap1 ─ R1 ─┬─ vrn          shorted dummy unit at each end
@@ -64,12 +65,16 @@ Notfa changes it as follows.
 | spice/notfa_squarer.spice | The squaring NAND2 |
 | spice/notfa_core.spice | Bias, ladder, comparators and squarers, the schematic that LVS compares with the layout |
 | spice/notfa.spice | The converter: core, buffers, latches and encoder |
+| rtl/notfa_logic.sv | The latches and encoder as SystemVerilog |
+| model/ | The real-number model of the core in Verilator, the model bench, the threshold extractor, the sine fit and the logic check around the model |
+| flow/ | The OpenROAD flow of the logic on sky130hd and its slack and violation readers |
 | layout/notfa_core.tcl | The Magic script that draws notfa_core from the kit's device generators |
 | layout/picture.tcl | Draws doc/notfa_core.png from the layout (`make picture`) |
 | benches/ | ngspice decks, the code reader benches/codes.tcl, and configurations for the crossings and the schematic-only analysis |
 | scripts/overdrive.tcl | Collects the overdrive sweep of the decision bench (`make overdrive`) |
+| scripts/datasheet.tcl | Draws the datasheet's plots from a sign-off run (`make plots`) |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | The design review table, the design failures, the late-move note with its three recorded attempts, and the layout picture |
+| doc/ | The datasheet with its plots, the design review table, the design failures, the late-move note with its three recorded attempts, and the layout picture |
 
 ## Layout
 
@@ -131,12 +136,13 @@ The list of open items is signoff/pending, which `make test` prints.
 
 ## Running it
 
-The project needs the SKY130 kit under $PDK_ROOT (sky130A), ngspice 45, Magic 8.3, netgen, KLayout, tclsh 8.6, make, patch, and the sign-off command `signoff`.
+The project needs the SKY130 kit under $PDK_ROOT (sky130A), ngspice 45, Magic 8.3, netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts under $FLOW_HOME, tclsh 8.6, make, patch, g++, and the sign-off command `signoff`.
 `signoff` judges every row of the specification; its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 - `make` runs the main job: the eight clocked conversions at tt, which print the eight codes.
 - `make layout` draws the core into build/gds/notfa_core.gds.
 - `make test` runs the project's own tests, draws the layout, then runs `signoff run` on each configuration in signoff/, prints the time of each bench, and prints signoff/pending.
 - `make crossings`, `make overdrive`, `make saturation` and `make chain` run the longer sweeps and the schematic-only analysis outside CI.
+- `make plots RUN="..."` draws the datasheet's plots from the sign-off run in build/signoff/notfa, and installs Debian's gnuplot-nox for it.
 
 On a fresh machine `bash .ci/run` installs the Debian packages it needs and then calls `make test`.
