@@ -1,27 +1,8 @@
 set corners {tt ss_cold ss_hot ff_hot}
 
-# FIGURES
-# A figure is a line "name = value" of a run's log, as ngspice's print and the code reader write it.
-proc read_figures {path names} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set figures [dict create]
-    foreach name $names {
-        if {![regexp -line "^[string map {. \\.} $name] = (\\S+)\$" $text -> value]} {
-            error "$path has no figure $name"
-        }
-        if {![string is double -strict $value]} {
-            error "$path gives $name as $value"
-        }
-        dict set figures $name $value
-    }
-    return $figures
-}
+source [file join [file dirname [info script]] figures.tcl]
 
+# SIGMAS
 # The sigma rows of values.csv read: offset_sigma_K,"CORNER, sigma of 30 samples",VALUE,mV,NETLIST
 proc read_sigmas {path corners} {
     if {![file isfile $path]} {
@@ -136,7 +117,7 @@ if {[info script] eq $argv0} {
     }
     lassign $argv spec output label
     set folder [file join build datasheet]
-    file mkdir $folder
+    file mkdir $folder $output
     if {[catch {tables $spec $folder $corners} message]} {
         puts stderr "datasheet: $message"
         exit 1

@@ -1,29 +1,9 @@
 # Least overdrive latched right per corner and direction, from the runs of make overdrive.
 # Each run folder is FOLDER/CORNER/OVERDRIVE/run, as signoff sim leaves it.
-set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+source [file join [file dirname [info script]] figures.tcl]
 
 # A run has judged the seven upward and seven downward moves, or its clock or input is wrong.
 set least_judged 14
-
-proc read_figures {path names} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set figures [dict create]
-    foreach name $names {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text -> value]} {
-            error "$path has no $name"
-        }
-        if {![regexp $::number_pattern $value] || [scan $value %g number] != 1} {
-            error "$path: $name is not a number: $value"
-        }
-        dict set figures $name $number
-    }
-    return $figures
-}
 
 proc read_run {folder overdrive} {
     set runs [glob -nocomplain -directory [file join $folder run spec decision] *]

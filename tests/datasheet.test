@@ -14,11 +14,11 @@ test figures_whole_name {t1_mv is not read from the line of t12_mv} -body {
 
 test figures_missing_name {a figure the log lacks fails} -body {
     read_figures [file join $cases post.log] {t3_mv}
-} -returnCodes error -match glob -result {*has no figure t3_mv}
+} -returnCodes error -match glob -result {*has no t3_mv}
 
 test figures_garbled {a value that is not a number fails} -body {
     read_figures [file join $cases garbled.log] {t1_mv}
-} -returnCodes error -match glob -result {*gives t1_mv as 3x7.9}
+} -returnCodes error -match glob -result {*t1_mv is not a number: 3x7.9}
 
 test figures_missing_file {a missing log fails} -body {
     read_figures [file join $cases nothing.log] {t1_mv}
