@@ -3,8 +3,8 @@
 set columns {time v(clk) v(vin) v(vrp) v(vrn) v(vdd) v(r2) v(r1) v(r0)}
 set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 set guard 0.005                 ;# judged only this far from every threshold
-set window 0.0205               ;# transfer window half width
-set ramp 0.020                  ;# transfer ramp half width
+set window 0.0165               ;# transfer window half width
+set ramp 0.016                  ;# transfer ramp half width
 
 proc fail {message} {
     puts stderr "codes.tcl: $message"

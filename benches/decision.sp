@@ -60,7 +60,9 @@ save clk vin vrp vrn vdd r2 r1 r0 xdut.gate
 foreach k 1 2 3 4 5 6 7
   save xdut.xcore.o$k xdut.t$k xdut.xcore.tap$k
 end
-tran 20p 290n 0 20p
+* The step is capped at 50 ps. At tt a 20 ps cap gave o and t within 0.3 ps, vin within 10 ps and
+* the kick within 0.3 mV, in twice the run time.
+tran 20p 290n 0 50p
 
 * CODE TABLE
 set wr_singlescale

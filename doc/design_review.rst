@@ -44,8 +44,8 @@ The benches in the last column run in ``signoff run signoff/notfa.toml``, on the
    * - R6
      - A 700-cycle transfer ramp at every corner, rerun by the model bench and a fault, needs 170 to 300 core-minutes against 240.
      - Erodes margin, risks a time-out
-     - A ramp of 41 conversions around each tap in 1 mV steps, a maximum time step in every transient (200 ps in the step and transfer decks, 20 ps in the decision deck, which reads timing, and the short conversion deck), faults aimed at short benches.
-     - The CI log prints the time of each signoff run and of each bench; the model bench runs benches/transfer.sp at every corner, and the model fault reruns the model row alone.
+     - A ramp of 33 conversions around each tap in 1 mV steps (16 mV either side, just past the 15 mV of the row), a maximum time step in every transient (200 ps in the step and transfer decks, 50 ps in the decision deck, which reads timing, and 20 ps in the short conversion deck), faults aimed at short benches.
+     - The CI log prints the time of each signoff run and of each bench; the model bench runs benches/transfer.sp at every corner, and the model fault reruns the project row model_thresholds_tt alone.
    * - R7
      - All seven pairs kick their taps together on a full-scale step, and the taps take about 2.6 ns to settle to 1 mV.
      - Erodes margin

@@ -76,7 +76,7 @@ proc line {fields keep pattern} {
     return "$text\n"
 }
 
-# Three settling cycles at the start of each tap, then a 1 mV ramp over 41 conversions.
+# Three settling cycles at the start of each tap, then a 1 mV ramp over 33 conversions.
 # The code of tap k steps up above ideal_k + offsets(k) mV.
 proc ramp {offsets {skip 0} args} {
     set inputs {}
@@ -86,8 +86,8 @@ proc ramp {offsets {skip 0} args} {
             continue
         }
         set offset [lindex $offsets $k-1]
-        foreach step {-20 -20 -20 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4
-                -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} {
+        foreach step {-16 -16 -16 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4
+                -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {
             lappend inputs [expr {[tap $k] + $step * 1e-3}]
             lappend codes [expr {$step > $offset ? $k : $k - 1}]
         }
@@ -289,7 +289,7 @@ test transfer-worst-late-positive {worst error on a late tap, above} -body {
 
 test transfer-edges {transitions outside their window read as the window edge} -body {
     pick transfer [ramp {0.5 0.5 30 0.5 -30 0.5 0.5}] {t3_mv t5_mv worst_error_lsb}
-} -result {545.000 655.000 0.2667}
+} -result {541.000 659.000 0.2133}
 
 # BAD INPUT
 

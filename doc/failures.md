@@ -105,4 +105,4 @@ Figures are from the schematic unless an entry says the extracted core. They com
 - Seen: in the same run every transfer run stopped at the 30-minute limit, so the row transitions was not measured.
 - Cause: 287 conversions at 1 mV a step, with every finger of the extracted core a device of its own, and eight runs sharing the cores.
 - Fix: 21 conversions a tap at 2 mV a step over the same 40 mV window, half the simulated time. The transition is read midway between the last code below and the first above, so its resolution is 1 mV, against the row's 15 mV.
-- Later fix: the step bench and the transfer deck cap the time step at 200 ps instead of 20 and 30 ps. At tt on the extracted core this gave the same seven transitions and 100 right codes with power within 0.1 %, in a seventh to an eighth of the run time (single runs of the committed decks with only the cap changed). The transfer ramp then went back to 1 mV a step. The decision deck keeps 20 ps, because at 200 ps its crossing times moved by 30 ps, and so does the short conversion deck.
+- Later fix: the step bench and the transfer deck cap the time step at 200 ps instead of 20 and 30 ps. At tt on the extracted core this gave the same seven transitions and 100 right codes with power within 0.1 %, in a seventh to an eighth of the run time (single runs of the committed decks with only the cap changed). The transfer ramp then went back to 1 mV a step. The decision deck went to 50 ps, because at 200 ps its crossing times moved by 30 ps, where 50 ps kept o and t within 0.3 ps of a 20 ps cap. The short conversion deck keeps 20 ps.
