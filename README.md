@@ -89,7 +89,7 @@ Every row of signoff/notfa.toml simulates the extracted core.
 
 ## Results
 
-The figures below come from the extracted core (Magic, capacitance only) with the kit cells as schematics, in the run `signoff run signoff/notfa.toml` that `make test` made on a clean clone of commit 43b513e at the corners tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C).
+The figures below come from the extracted core (Magic, capacitance only) with the kit cells as schematics, in the run `signoff run signoff/notfa.toml` that `make test` made on a clean clone of commit 12ef602 at the corners tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C).
 signoff labels these rows "on the schematic" because the kit cells stay schematics; its netlist folder holds the extracted notfa_core that every row simulated.
 Worst means the worst over those corners, and the sigma rows use 30 fixed-seed mismatch samples at each corner.
 
@@ -105,11 +105,18 @@ Worst means the worst over those corners, and the sigma rows use 30 fixed-seed m
 | Largest nominal offset (systematic_offset) | 3 mV | 2.67 mV | ff_hot | met |
 | Largest abs(V_M - V_o0) (squarer_match) | 60 mV | 27.7 mV | ff_hot | met |
 | Core alone: DRC, LVS, extraction, nominal offset (signoff/notfa_core.toml) | 3 mV | 2.67 mV | ff_hot | SIGNOFF PASS |
-| Model, logic and flow rows | | | | not built yet, pending |
+| Model transitions against the transistors' (model_thresholds) | 4 mV | 1.86 mV | ss_cold | met |
+| Model ENOB, sine near Nyquist, stretch (model_enob) | 2.8 bits at least | 2.41 bits | ss_cold | missed, gates nothing |
+| Logic bench around the model (logic_bench) | 0 checks | 0 | RTL | met |
+| Unknown outputs after the first clock, Icarus (logic_reset) | 0 outputs | 0 | RTL | met |
+| Routed logic, worst setup and hold slack, 5 % derate (flow_setup, flow_hold) | 0 ns at least | 0.74 and 0.39 ns | fast | met |
+| Routed logic, DRC and antenna violations (flow_violations) | 0 | 0 | | met |
 
 The drawn core is 6542 um2, and Magic extracts 763 fF of wiring in all, 8.5 to 10.5 fF on each o, 2.5 fF on each t and 40 fF on vin.
 The largest nominal offset is 0.52, 1.42, 1.10 and 2.67 mV at tt, ss_cold, ss_hot and ff_hot.
-The whole CI run took 27.3 minutes on 8 cores, within the 30 that CI aims at, while other jobs shared the cores.
+The model rows compare the real-number model with the extracted core at the same corner, the logic rows come from the RTL, and the flow rows from the routed logic on sky130hd.
+The whole CI run took 21.0 minutes on 8 cores, within the 30 that CI aims at.
+The datasheet, doc/datasheet.md, gives every row with its corner and source, the timing of the outputs and the model's figures per corner.
 The late move is out of reach within this architecture (doc/late_move.md).
 `make overdrive` ran the decision bench on the extracted core of commit 421e368 at each corner and overdrive, and recorded the least overdrive at which that overdrive and every larger one of the sweep were latched right 4 ns before the falling edge:
 

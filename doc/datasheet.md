@@ -55,9 +55,33 @@ The latches start in an unknown state and are defined after the first high phase
 The corners are tt (1.8 V, 25 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C), with high resistors and capacitors at the slow corners and low ones at ff_hot.
 Transistor figures come from the extracted core (Magic, capacitance only) with the latches, encoder and buffers as kit-cell schematics.
 Worst is the worst over the four corners, and the sigma rows use 30 fixed-seed mismatch samples at each corner.
-Every figure below comes from RUN_LABEL, unless the row names another run.
+Every figure below comes from the sign-off run that `make test` made on a clean clone of commit 12ef602 (`signoff run signoff/notfa.toml` and `signoff run signoff/notfa_core.toml`), unless the row names another run.
 
-ROWS_TABLE
+| Row | Limit | Worst | Corner | From | Status |
+|---|---|---|---|---|---|
+| Eight clocked conversions at tt (convert_tt) | 0 wrong codes | 0 | tt | extracted core | met |
+| Eight clocked conversions at every corner (convert) | 0 wrong codes | 0 | all | extracted core | met |
+| Transitions on a slow ramp, nominal devices, no trim (transitions) | 0.2 LSB | 0.045 LSB | ss_cold | extracted core | met |
+| Offset sigma of comparators 1 to 7 with their squarers, no trim (offset_sigma_1 to 7) | 10 mV | 5.05, 7.02, 7.93, 6.26, 6.34, 8.51 and 4.81 mV | ff_hot | extracted core, 30 samples | met |
+| Full-scale step in every cycle of 100 (full_scale_step) | 0 wrong codes | 0 | all | extracted core | met |
+| Move from one LSB below each tap to 10 mV past it, 4 ns before the falling edge (late_move) | 0 wrong codes | 7 (6 at ff_hot) | tt, ss_cold, ss_hot | extracted core | out of reach |
+| Power from vdd, vrp and vrn at 100 MS/s (power) | 0.8 mW | 0.728 mW | tt | extracted core | met |
+| Model transitions against the transistors' (model_thresholds) | 4 mV | 1.86 mV | ss_cold | model against the extracted core | met |
+| ENOB for a full-scale sine near Nyquist, stretch (model_enob) | 2.8 bits at least | 2.41 bits | ss_cold | model | missed, gates nothing |
+| Self-checking bench of the logic around the model (logic_bench) | 0 failed checks | 0 | | RTL | met |
+| Outputs unknown after the first clock from power-up (logic_reset) | 0 outputs | 0 | | RTL in Icarus | met |
+| Worst setup slack, slow and fast, 5 % derate (flow_setup) | 0 ns at least | 0.74 ns | fast | routed logic | met |
+| Worst hold slack, slow and fast, 5 % derate (flow_hold) | 0 ns at least | 0.39 ns | fast | routed logic | met |
+| Routing DRC and antenna violations (flow_violations) | 0 | 0 | | routed logic | met |
+| Largest nominal offset of the seven comparators (systematic_offset) | 3 mV | 2.67 mV | ff_hot | extracted core | met |
+| Largest abs(V_M - V_o0) of the seven squarers (squarer_match) | 60 mV | 27.7 mV | ff_hot | extracted core | met |
+| Model transitions against the transistors' at tt (model_thresholds_tt) | 4 mV | 1.39 mV | tt | model against the extracted core | met |
+| Core alone: DRC, LVS and nominal offset (signoff/notfa_core.toml) | 3 mV | 2.67 mV | ff_hot | extracted core | SIGNOFF PASS |
+
+The last four rows are the project's own.
+systematic_offset and squarer_match hold the match of the squarer to the comparator, which no row of the specification holds alone, and model_thresholds_tt is the row on which the model fault is judged.
+The model's ENOB is below the 2.96 bits that the same sine fit gives for an ideal 3-bit quantizer, while its INL and DNL on the slow ramp stay under 0.015 LSB, so the loss comes from the comparators' delays, which differ with overdrive and between comparators.
+
 
 late_move is out of reach within this architecture at 0.8 mW, because the comparator and the squarer are two single-pole stages that need several times their gain-bandwidth product to build a gain of 90 in 4 ns (doc/late_move.md).
 The least overdrive that each corner latches right 4 ns before the falling edge, from `make overdrive` on the extracted core of commit 421e368, is:
@@ -101,6 +125,17 @@ Notfa changes it as follows.
 model/notfa_core_model.sv is a real-number model of notfa_core for the chip's simulations in Verilator, and model/notfa_model.sv joins it to the latches and encoder of rtl/notfa_logic.sv.
 Each comparator holds its tap as a fraction of vrp - vrn, its offset, and its delay as a function of overdrive, read from a parameter file for one corner.
 The model bench makes that file from block simulations of the extracted core at the same corner and compares the model's transitions with the transistors' on the transfer deck.
+The model bench makes it from an operating point of the core (taps), the DC sweep of each comparator with its squarer (offsets) and a short transient at 5, 10, 20 and 60 mV of overdrive in both directions (delays), never from the transfer deck that it is judged against.
+In the same sign-off run it gave:
+
+| Corner | threshold_error_mv | enob_bits | inl_lsb | dnl_lsb |
+|---|---|---|---|---|
+| tt | 1.388 | 2.763 | 0.0022 | 0.0025 |
+| ss_cold | 1.857 | 2.412 | 0.0036 | 0.0069 |
+| ss_hot | 1.686 | 2.705 | 0.0054 | 0.0085 |
+| ff_hot | 1.104 | 2.727 | 0.0087 | 0.0141 |
+
+ENOB is taken from a three-parameter sine fit of 128 conversions of a full-scale sine at 49.2 MHz (63 cycles), and INL and DNL from the model's slow ramp against the line through its first and last transitions.
 
 ## Plots
 
