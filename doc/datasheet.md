@@ -82,7 +82,6 @@ The last four rows are the project's own.
 systematic_offset and squarer_match hold the match of the squarer to the comparator, which no row of the specification holds alone, and model_thresholds_tt is the row on which the model fault is judged.
 The model's ENOB is below the 2.96 bits that the same sine fit gives for an ideal 3-bit quantizer, while its INL and DNL on the slow ramp stay under 0.015 LSB, so the loss comes from the comparators' delays, which differ with overdrive and between comparators.
 
-
 late_move is out of reach within this architecture at 0.8 mW, because the comparator and the squarer are two single-pole stages that need several times their gain-bandwidth product to build a gain of 90 in 4 ns (doc/late_move.md).
 The least overdrive that each corner latches right 4 ns before the falling edge, from `make overdrive` on the extracted core of commit 421e368, is:
 
