@@ -67,7 +67,7 @@ if {[catch {exec {*}$make >& $log}]} {
 puts "flow: routed in [expr {[clock seconds] - $start}] s, log $log"
 
 # TIMING
-# Slack is taken from the final database, timed in one OpenROAD session for each corner with
+# Slack is taken from the final database, timed in one OpenROAD run for each corner with
 # that corner's Liberty alone, the flow's extraction and the committed constraints. The
 # violations come from the metrics of the flow's own route step.
 set results [file join $work results sky130hd notfa_logic base]
