@@ -5,12 +5,7 @@ source [file join [file dirname [info script]] figures.tcl]
 # SIGMAS
 # The sigma rows of values.csv read: offset_sigma_K,"CORNER, sigma of 30 samples",VALUE,mV,NETLIST
 proc read_sigmas {path corners} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set sigmas [dict create]
     foreach line [split $text \n] {
         if {[regexp {^offset_sigma_([1-7]),"(\w+), sigma of \d+ samples",([^,]+),mV,} $line -> k corner value]} {

@@ -1,13 +1,18 @@
 # A figure is a line "name = value" of a run's log, as ngspice's print and benches/codes.tcl write it.
 set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
-proc read_figures {path names} {
+proc read_text {path} {
     if {![file isfile $path]} {
         error "no file $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc read_figures {path names} {
+    set text [read_text $path]
     set figures [dict create]
     foreach name $names {
         if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text -> value]} {
