@@ -9,6 +9,9 @@ proc read_sigmas {path corners} {
     set sigmas [dict create]
     foreach line [split $text \n] {
         if {[regexp {^offset_sigma_([1-7]),"(\w+), sigma of \d+ samples",([^,]+),mV,} $line -> k corner value]} {
+            if {![regexp $::number_pattern $value]} {
+                error "$path gives the sigma of comparator $k at $corner as $value"
+            }
             dict set sigmas $corner $k $value
         }
     }

@@ -33,4 +33,8 @@ test sigmas_missing_corner {a corner without sigma rows fails} -body {
     read_sigmas [file join $cases values.csv] {tt ss_cold}
 } -returnCodes error -result "[file join $cases values.csv] has no sigma of comparator 1 at ss_cold"
 
+test sigmas_garbled {a sigma that is not a number fails} -body {
+    read_sigmas [file join $cases values_garbled.csv] {tt ff_hot}
+} -returnCodes error -result "[file join $cases values_garbled.csv] gives the sigma of comparator 6 at tt as 8.3x"
+
 cleanupTests
