@@ -67,13 +67,20 @@ proc tables {spec folder corners} {
 }
 
 # PLOTS
+# Each title is the subject over the run that made the plot, on two lines, so that a long run
+# name is not cut at the image's edge.
+proc title {subject label} {
+    set text [string map {\\ \\\\ \" \\\"} "$subject\n$label"]
+    string map [list \n \\n] "\"$text\""
+}
+
 proc plot_script {folder output label corners} {
-    set common "set terminal pngcairo size 720,440 font 'sans,10' noenhanced\nset grid\nset key top left\n"
+    set common "set terminal pngcairo size 720,460 font 'sans,10' noenhanced\nset grid\nset key top left\n"
     set styles {1 2 3 4}
     set script ""
 
     append script $common "set output '[file join $output transfer.png]'\n"
-    append script "set multiplot layout 2,1 title 'Transfer characteristic, $label'\n"
+    append script "set multiplot layout 2,1 title [title {Transfer characteristic} $label]\n"
     append script "set xlabel 'vin (mV)'\nset ylabel 'code'\nset xrange \[300:900\]\nset yrange \[-0.5:7.5\]\n"
     append script "ideal(x) = x < 375 ? 0 : (x >= 825 ? 7 : floor((x - 300) / 75))\nset samples 2000\n"
     append script "plot ideal(x) title 'ideal' lc rgb 'gray' lw 2, '[file join $folder transfer.dat]' using 2:(\$1 - 0.5) title 'transitions at tt' with points pt 7 lc 1\n"
@@ -86,7 +93,7 @@ proc plot_script {folder output label corners} {
     append script "plot [join $lines {, }]\nunset multiplot\n"
 
     append script $common "set output '[file join $output offset.png]'\n"
-    append script "set title 'Comparator offset, nominal with 1 sigma of 30 samples, $label'\n"
+    append script "set title [title {Comparator offset, nominal with 1 sigma of 30 samples} $label]\n"
     append script "set xlabel 'comparator'\nset ylabel 'offset (mV)'\nset xrange \[0.5:7.5\]\nset yrange \[*:*\]\nset key outside right\n"
     set lines {}
     foreach corner $corners style $styles {
@@ -97,7 +104,7 @@ proc plot_script {folder output label corners} {
     append script "plot [join $lines {, }]\n"
 
     append script $common "set output '[file join $output decision.png]'\n"
-    append script "set title 'Late move at 10 mV, t at vdd/2 after the move, $label'\n"
+    append script "set title [title {Late move at 10 mV, t at vdd/2 after the move} $label]\n"
     append script "set xlabel 'tap'\nset ylabel 'time after the move (ns)'\nset xrange \[0.5:7.5\]\nset yrange \[0:*\]\nset key outside right\n"
     set lines {}
     foreach corner $corners style $styles {
