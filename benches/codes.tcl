@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts figures.tcl]
+
 set columns {time v(clk) v(vin) v(vrp) v(vrn) v(vdd) v(r2) v(r1) v(r0)}
-set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 set guard 0.005                 ;# judged only this far from every threshold
 set window 0.0165               ;# transfer window half width
 set ramp 0.016                  ;# transfer ramp half width
@@ -14,12 +15,10 @@ proc fail {message} {
 # TABLE
 
 proc read_table {path {extra {}}} {
-    if {![file isfile $path]} {
-        fail "no file $path"
+    if {[catch {read_text $path} text]} {
+        fail $text
     }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim $text] \n]
     if {[lindex $lines 0] eq ""} {
         fail "$path is empty"
     }
@@ -433,6 +432,10 @@ proc powerdown {table} {
 }
 
 # MAIN
+# Sourced for its procs, the file ends here.
+if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
+    return
+}
 
 set modes {conversion step transfer decision margin overrange powerdown}
 if {[llength $argv] != 2 || [lindex $argv 0] ni $modes} {

@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts figures.tcl]
+
 # RESET TEST
 
 # Compiles benches/logic_reset.sv with the given logic sources in Icarus and runs it.
@@ -26,12 +28,7 @@ proc simulate_reset {root sources dir} {
 # Counts the X or Z output bits (b2 b1 b0) in the samples from the first falling edge of clk on.
 # Each dump line is "time_ps clk b2 b1 b0", and the last is "end N" with N the number of samples.
 proc unknown_outputs {path} {
-    if {![file isfile $path]} {
-        error "no dump $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [read_text $path dump] \n]
 
     set samples 0
     set declared {}

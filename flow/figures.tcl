@@ -1,15 +1,6 @@
 package require Tcl 8.6
 package require json
-
-proc read_text {path} {
-    if {![file isfile $path]} {
-        error "no report $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts figures.tcl]
 
 # PATH SLACKS
 # OpenSTA ends a latch that borrows at zero slack, so its setup slack is taken at the
@@ -17,7 +8,7 @@ proc read_text {path} {
 proc path_slacks {path} {
     set paths {}
     set open 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [read_text $path report] \n] {
         if {[regexp {^Startpoint: } $line]} {
             if {$open} {
                 lappend paths [close_path $path $record]
@@ -101,7 +92,7 @@ proc worst_slacks {reports} {
 # The route step checks antennas more than once and writes every count under one key. The
 # JSON reader keeps the last, which is the final check.
 proc route_violations {metrics} {
-    set text [read_text $metrics]
+    set text [read_text $metrics report]
     if {[catch {json::json2dict $text} values]} {
         error "unreadable metrics $metrics: $values"
     }

@@ -1,11 +1,8 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts figures.tcl]
+
 # Violations of Magic's antenna check on the drawn core, from the log of layout/antenna.tcl.
 proc antenna_violations {log} {
-    if {![file isfile $log]} {
-        error "no antenna log $log"
-    }
-    set channel [open $log r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [read_text $log "antenna log"] \n]
 
     # MARKERS
     foreach {name pattern} {

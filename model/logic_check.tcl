@@ -2,13 +2,14 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model verilate.tcl]
+source [file join $root benches codes.tcl]
 
 set params [file join $root model params_tt.txt]
 set vrp 0.9
 set vrn 0.3
 set seed 20
 set random_count 200
-set guard 0.1                       ;# LSB, random levels keep this far from every transition
+set clearance 0.1                   ;# LSB, random levels keep this far from every transition
 
 proc fail {message} {
     puts stderr "logic_check.tcl: $message"
@@ -24,18 +25,25 @@ proc transition {k} {
     expr {$::vrn + $k * [lsb]}
 }
 
+proc transitions {} {
+    lmap k {1 2 3 4 5 6 7} {transition $k}
+}
+
 proc centre {code} {
     expr {$::vrn + ($code + 0.5) * [lsb]}
 }
 
-proc ideal_code {level} {
-    set code 0
-    for {set k 1} {$k <= 7} {incr k} {
-        if {$level > [transition $k]} {
-            incr code
-        }
+proc code_of {level} {
+    ideal_code [transitions] $level
+}
+
+# LSB to the nearest transition
+proc least_distance {level} {
+    set least Inf
+    foreach transition [transitions] {
+        set least [expr {min($least, abs($level - $transition) / [lsb])}]
     }
-    return $code
+    return $least
 }
 
 # LEVELS
@@ -58,20 +66,69 @@ proc levels {seed count} {
         set level [expr {$::vrn + rand() * ($::vrp - $::vrn)}]
         set near 0
         for {set k 1} {$k <= 7} {incr k} {
-            if {abs($level - [transition $k]) < $::guard * [lsb]} {
+            if {abs($level - [transition $k]) < $::clearance * [lsb]} {
                 set near 1
             }
         }
         if {!$near} {
-            lappend levels [centre [ideal_code $level]] $level
+            lappend levels [centre [code_of $level]] $level
             incr drawn
         }
     }
     return $levels
 }
 
+# LOW PHASE
+# While clk is low the input moves to the centre of a code four away, wrapping, or three away
+# where the next level lies four away. Both moves then cross a transition with half an LSB of
+# overdrive or more, and the first has until just before the next rising edge to decide, so a
+# latch open on the wrong phase passes the low phase code on. Before a level near a transition
+# the input goes to the centre of that level's code instead, as the levels above require.
+proc low_levels {levels} {
+    set lows {}
+    foreach level $levels next [lrange $levels 1 end] {
+        set code [code_of $level]
+        if {$next ne "" && [least_distance $next] < 0.5 - 1e-6} {
+            lappend lows [centre [code_of $next]]
+            continue
+        }
+        set low [expr {($code + 4) % 8}]
+        if {$next ne "" && $low == [code_of $next]} {
+            set low [expr {($code + 3) % 8}]
+        }
+        lappend lows [centre $low]
+    }
+    return $lows
+}
+
+# HOLD READS
+# With low phase levels the testbench prints a line "hold INDEX VIN CODE" a conversion, read just
+# before the next rising edge. Each read is {vin code}.
+proc hold_reads {text count} {
+    set reads {}
+    foreach line [split $text \n] {
+        if {![regexp {^hold\M} $line]} {
+            continue
+        }
+        if {![regexp {^hold (\d+) (\S+) (\d+)$} $line -> index vin code]
+                || ![string is double -strict $vin] || $code > 7} {
+            error "garbled hold read: $line"
+        }
+        if {$index != [llength $reads]} {
+            error "hold read $index out of order"
+        }
+        lappend reads [list [scan $vin %g] [scan $code %d]]
+    }
+    if {[llength $reads] != $count} {
+        error "[llength $reads] hold reads, not $count"
+    }
+    return $reads
+}
+
 # CHECKS
-# The first conversion follows the first high phase of the clock, so every one is judged.
+# The first conversion follows the first high phase of the clock, so every one is judged. A
+# conversion {vin code held} also carries the code read before the next rising edge, which must
+# still be that of its level.
 proc failures {conversions levels} {
     if {[llength $conversions] != [llength $levels]} {
         error "[llength $conversions] conversions for [llength $levels] levels"
@@ -79,20 +136,32 @@ proc failures {conversions levels} {
     set result {}
     set index 0
     foreach conversion $conversions level $levels {
-        set code [lindex $conversion 1]
-        set expected [ideal_code $level]
+        lassign $conversion vin code held
+        set expected [code_of $level]
         if {$code != $expected} {
             lappend result "failure: conversion $index at [format %.4f $level] V gave code $code, not $expected"
+        }
+        if {$held ne "" && $held != $expected} {
+            lappend result "failure: conversion $index at [format %.4f $level] V held code $held before the next rising edge, not $expected"
         }
         incr index
     }
     return $result
 }
 
+proc checks {conversions} {
+    set count 0
+    foreach conversion $conversions {
+        incr count [expr {[llength $conversion] - 1}]
+    }
+    return $count
+}
+
 # RUN
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set levels [levels $seed $random_count]
+    set lows [low_levels $levels]
     if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
         set folder [file join $env(SIGNOFF_DIR) logic_check]
     } else {
@@ -104,18 +173,21 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     file mkdir $folder
     set path [file join $folder logic_levels.txt]
     set channel [open $path w]
-    foreach level $levels {
-        puts $channel [format %.7f $level]
+    foreach level $levels low $lows {
+        puts $channel [format "%.7f %.7f" $level $low]
     }
     close $channel
 
+    set log [file join $folder logic_check.log]
     if {[catch {
         set model [verilate::build $root $folder]
-        set conversions [verilate::run $model [file join $folder logic_check.log] [llength $levels] \
+        set conversions [verilate::run $model $log [llength $levels] \
                 +params=$params +vrp=$vrp +vrn=$vrn +levels=$path]
+        set reads [hold_reads [read_text $log] [llength $levels]]
     } message]} {
         fail $message
     }
+    set conversions [lmap conversion $conversions read $reads {linsert $conversion end [lindex $read 1]}]
 
     if {[catch {failures $conversions $levels} found]} {
         fail $found
@@ -123,6 +195,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     foreach line $found {
         puts $line
     }
-    puts "checks = [llength $levels]"
+    puts "checks = [checks $conversions]"
     puts "failures = [llength $found]"
 }

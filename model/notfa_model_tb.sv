@@ -13,6 +13,7 @@ module notfa_model_tb;
     logic clk = 0;
     logic b2, b1, b0;
     real  levels [$];
+    real  lows [$];                     // taken while clk is low, when given
     real  sampled;
     bit   sine;
     int   cycles, record, conversions;
@@ -20,18 +21,65 @@ module notfa_model_tb;
     notfa_model dut (.*);
 
     // STIMULUS
-    // Levels are held from a rising edge and move over 100 ps, as in the transfer deck. The sine
-    // runs freely at cycles in a record of conversions, full scale between the references.
+    // Levels are held from a rising edge and move over 100 ps, as in the transfer deck. A second
+    // column gives a level that the input takes from just after the falling edge, while the
+    // latches hold. The sine runs freely at cycles in a record of conversions, full scale between
+    // the references.
     function automatic real sine_at(real time_ns);
         return (vrp + vrn) / 2.0 + (vrp - vrn) / 2.0
                * $sin(2.0 * 3.14159265358979 * cycles * time_ns / (record * Period));
     endfunction
 
+    // LEVELS FILE
+    // One or two plain decimals a line. $sscanf is not used to check them, because its %f takes
+    // the leading number of a garbled word and drops the rest.
+    typedef string words_t [$];
+
+    function automatic words_t words(string line);
+        words_t found;
+        string word = "";
+        for (int i = 0; i <= line.len(); i++) begin
+            if (i == line.len() || line[i] == " " || line[i] == "\t" || line[i] == "\n" || line[i] == "\r") begin
+                if (word.len() > 0)
+                    found.push_back(word);
+                word = "";
+            end else begin
+                word = {word, line.substr(i, i)};
+            end
+        end
+        return found;
+    endfunction
+
+    function automatic bit number(string word, output real value);
+        int digits = 0;
+        int points = 0;
+        value = word.atoreal();
+        for (int i = 0; i < word.len(); i++) begin
+            if (word[i] >= "0" && word[i] <= "9")
+                digits++;
+            else if (word[i] == ".")
+                points++;
+            else if (i > 0 || word[i] != "-")
+                return 0;
+        end
+        return digits > 0 && points <= 1;
+    endfunction
+
+    task automatic move(real to);
+        real from = vin;
+        for (int i = 1; i <= 10; i++) begin
+            #(Edge / 10.0);
+            vin = from + (to - from) * i / 10.0;
+        end
+    endtask
+
     initial begin
         string path;
         string line;
+        words_t found;
         int file;
-        real level;
+        int columns;
+        real level, low;
 
         if (!$value$plusargs("vrp=%f", vrp)) vrp = 0.9;
         if (!$value$plusargs("vrn=%f", vrn)) vrn = 0.3;
@@ -40,9 +88,16 @@ module notfa_model_tb;
             if (file == 0)
                 $fatal(1, "notfa_model_tb: cannot open %s", path);
             while ($fgets(line, file) != 0) begin
-                if ($sscanf(line, "%f", level) != 1)
+                found = words(line);
+                if (found.size() < 1 || found.size() > 2 || !number(found[0], level)
+                        || (found.size() == 2 && !number(found[1], low)))
                     $fatal(1, "notfa_model_tb: %s: not a level: %s", path, line);
+                if (levels.size() > 0 && found.size() != columns)
+                    $fatal(1, "notfa_model_tb: %s: not %0d columns: %s", path, columns, line);
+                columns = found.size();
                 levels.push_back(level);
+                if (columns == 2)
+                    lows.push_back(low);
             end
             $fclose(file);
             if (levels.size() == 0)
@@ -68,13 +123,12 @@ module notfa_model_tb;
     initial begin
         wait (conversions > 0);
         for (int j = 0; j < conversions; j++) begin
-            real from;
             #(j * Period + Rise - Edge / 2.0 - $realtime);
             if (!sine) begin
-                from = vin;
-                for (int i = 1; i <= 10; i++) begin
-                    #(Edge / 10.0);
-                    vin = from + (levels[j] - from) * i / 10.0;
+                move(levels[j]);
+                if (lows.size() > 0) begin
+                    #(j * Period + Fall + Edge / 2.0 - $realtime);
+                    move(lows[j]);
                 end
             end
         end
@@ -92,7 +146,8 @@ module notfa_model_tb;
     end
 
     // CODES
-    // Read 1 ns after the falling edge, while the latches hold.
+    // Read 1 ns after the falling edge, while the latches hold. With low phase levels the code is
+    // read again just before the next rising edge, after the input has moved.
     initial begin
         wait (conversions > 0);
         for (int j = 0; j < conversions; j++) begin
@@ -100,6 +155,10 @@ module notfa_model_tb;
             sampled = sine ? sine_at($realtime) : vin;
             #1.0;
             $display("conversion %0d %.7f %0d", j, sampled, {b2, b1, b0});
+            if (lows.size() > 0) begin
+                #((j + 1) * Period + Rise - Edge - $realtime);
+                $display("hold %0d %.7f %0d", j, vin, {b2, b1, b0});
+            end
         end
         $finish;
     end

@@ -1,9 +1,9 @@
 # A figure is a line "name = value" of a run's log, as ngspice's print and benches/codes.tcl write it.
 set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
-proc read_text {path} {
+proc read_text {path {kind file}} {
     if {![file isfile $path]} {
-        error "no file $path"
+        error "no $kind $path"
     }
     set channel [open $path r]
     set text [read $channel]

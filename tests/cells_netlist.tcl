@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts figures.tcl]
+
 set prefix sky130_fd_sc_hd__
 set supplies {vdd supply1 vss supply0}
 
@@ -10,12 +12,9 @@ proc fail {message} {
 
 # Logical lines of a deck, continuations joined and comments dropped.
 proc spice_lines {path} {
-    if {![file isfile $path]} {
-        fail "no file $path"
+    if {[catch {read_text $path} text]} {
+        fail $text
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
 
     set lines {}
     foreach line [split $text \n] {

@@ -2,11 +2,43 @@ package require tcltest 2
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
 source [file join $root model logic_check.tcl]
+
+# BUILD
+# Once for the testbench runs below.
+close [file tempfile scratch]
+file delete $scratch
+set folder [file join [file dirname $scratch] logic_check_test_[pid]]
+set built [expr {![catch {verilate::build $root $folder} model]}]
+testConstraint built $built
+if {!$built} {
+    puts "model build failed: $model"
+}
+
+# Codes and hold reads of a run on a levels file of tests/cases.
+proc run_levels {name count} {
+    set log [file join $::folder $name.log]
+    set conversions [verilate::run $::model $log $count +params=$::params +vrp=$::vrp +vrn=$::vrn \
+            +levels=[file join $::cases $name.txt]]
+    list [lmap conversion $conversions {lindex $conversion 1}] [hold_reads [read_text $log] $count]
+}
+
+# The message of a run that the testbench refused.
+proc refusal {name} {
+    set log [file join $::folder $name.log]
+    if {![catch {run_levels $name 4} message]} {
+        return "ran: $message"
+    }
+    if {![regexp -line {notfa_model_tb: (.*)$} [read_text $log] -> reason]} {
+        return "failed for another reason: $message"
+    }
+    return $reason
+}
 
 # IDEAL CODES
 test ideal-1 {codes either side of transitions 1, 4 and 7} -body {
-    lmap level {0.301 0.374 0.376 0.599 0.601 0.824 0.826 0.899} {ideal_code $level}
+    lmap level {0.301 0.374 0.376 0.599 0.601 0.824 0.826 0.899} {ideal_code [transitions] $level}
 } -result {0 0 1 3 4 6 7 7}
 
 # LEVELS
@@ -28,7 +60,7 @@ test levels-2 {a level near a transition follows the centre of its own code} -bo
         for {set k 1} {$k <= 7} {incr k} {
             set distance [expr {min($distance, abs($level - [transition $k]) / [lsb])}]
         }
-        if {$distance < 0.45 && $previous ne "" && abs($previous - [centre [ideal_code $level]]) > 1e-9} {
+        if {$distance < 0.45 && $previous ne "" && abs($previous - [centre [code_of $level]]) > 1e-9} {
             incr bad
         }
         set previous $level
@@ -53,4 +85,93 @@ test failures-3 {a missing conversion fails} -body {
     failures {{0.3375 0}} {0.3375 0.4125}
 } -returnCodes error -result {1 conversions for 2 levels}
 
+# LOW PHASE
+test lows-1 {four codes away, three where the next level lies, and the centre of a near level's code} -body {
+    lmap low [low_levels {0.3375 0.6375 0.4125 0.39 0.8625}] {format %.4f $low}
+} -result {0.5625 0.3375 0.4125 0.7125 0.5625}
+
+test lows-2 {every low phase level is a code centre} -body {
+    set bad 0
+    foreach low [low_levels [levels 20 200]] {
+        if {abs($low - [centre [code_of $low]]) > 1e-9} {
+            incr bad
+        }
+    }
+    set bad
+} -result 0
+
+test lows-3 {before a level near a transition the input waits at the centre of its code} -body {
+    set levels [levels 20 200]
+    set bad 0
+    foreach low [low_levels $levels] next [lrange $levels 1 end] {
+        if {$next ne "" && [least_distance $next] < 0.5 - 1e-6 && abs($low - [centre [code_of $next]]) > 1e-9} {
+            incr bad
+        }
+    }
+    set bad
+} -result 0
+
+test lows-4 {elsewhere the low phase code differs from both held levels' codes} -body {
+    set levels [levels 20 200]
+    set moved 0
+    set bad 0
+    foreach level $levels low [low_levels $levels] next [lrange $levels 1 end] {
+        if {$next ne "" && [least_distance $next] < 0.5 - 1e-6} {
+            continue
+        }
+        incr moved
+        if {[code_of $low] == [code_of $level] || ($next ne "" && [code_of $low] == [code_of $next])} {
+            incr bad
+        }
+    }
+    list $moved $bad
+} -result {269 0}
+
+# HOLD READS
+test hold-1 {hold reads of a run} -body {
+    hold_reads [read_text [file join $cases logic_hold_run.txt]] 4
+} -result {{0.6375 0} {0.7875 2} {0.3375 7} {0.5625 3}}
+
+test hold-2 {a missing hold read fails} -body {
+    hold_reads [string map {"hold 3 0.5625000 3\n" ""} [read_text [file join $cases logic_hold_run.txt]]] 4
+} -returnCodes error -result {3 hold reads, not 4}
+
+test hold-3 {a garbled hold read fails} -body {
+    hold_reads [string map {{hold 1 0.7875000 2} {hold 1 0.78y5000 2}} [read_text [file join $cases logic_hold_run.txt]]] 4
+} -returnCodes error -result {garbled hold read: hold 1 0.78y5000 2}
+
+test hold-4 {a hold read out of order fails} -body {
+    hold_reads [string map {{hold 2 } {hold 3 }} [read_text [file join $cases logic_hold_run.txt]]] 4
+} -returnCodes error -result {hold read 3 out of order}
+
+# TESTBENCH
+# The input reaches the low phase level while the latches hold the code of the first column.
+test bench-1 {two columns: codes held while the input moves with clk low} -constraints built -body {
+    run_levels logic_levels 4
+} -result {{0 2 7 3} {{0.6375 0} {0.7875 2} {0.3375 7} {0.5625 3}}}
+
+test bench-2 {a garbled second column fails} -constraints built -body {
+    refusal logic_levels_garbled
+} -match glob -result {*logic_levels_garbled.txt: not a level: 0.4875000 0.78x5000*}
+
+test bench-3 {a line without its second column fails} -constraints built -body {
+    refusal logic_levels_missing
+} -match glob -result {*logic_levels_missing.txt: not 2 columns: 0.4875000*}
+
+# WRONG PHASE
+# A latch open while clk is low gives the right code after the falling edge and the low phase
+# code before the next rising edge, as on the levels of bench-1.
+test failures-4 {a latch open on the wrong phase is caught} -body {
+    failures {{0.3375 0 4} {0.4875 2 6} {0.8625 7 0} {0.5625 3 3}} {0.3375 0.4875 0.8625 0.5625}
+} -result {{failure: conversion 0 at 0.3375 V held code 4 before the next rising edge, not 0} {failure: conversion 1 at 0.4875 V held code 6 before the next rising edge, not 2} {failure: conversion 2 at 0.8625 V held code 0 before the next rising edge, not 7}}
+
+test failures-5 {codes held through the low phase give no failure} -body {
+    failures {{0.3375 0 0} {0.4875 2 2} {0.8625 7 7} {0.5625 3 3}} {0.3375 0.4875 0.8625 0.5625}
+} -result {}
+
+test checks-1 {two reads a conversion with hold reads, one without} -body {
+    list [checks {{0.3375 0 0} {0.4875 2 2}}] [checks {{0.3375 0} {0.4875 2}}]
+} -result {4 2}
+
+file delete -force $folder
 cleanupTests
