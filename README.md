@@ -195,6 +195,28 @@ Every row but the late move holds at the crossings. The headroom bench's least d
 
 The list of open items is signoff/pending, which `make test` prints.
 
+## Logic bench and faults
+
+The logic bench (benches/logic.tcl) runs the reset test in Icarus and model/logic_check.tcl, which drives the model of the core at tt around the latches and encoder of rtl/notfa_logic.sv.
+The input takes its level at every rising edge of clk, and in 269 of the 443 conversions moves again just after the falling edge, to the centre of a code other than the one just taken.
+The code is read 1 ns after the falling edge and again just before the next rising edge, and both reads must give the code of the level held at the falling edge.
+In the other 174 the input stays put while clk is low, because the next level lies near a transition and is reached from the centre of its own code.
+Every move that crosses a transition ends half an LSB or more past it and a full decision time at tt before the read that it affects, so a failure points at the latches or the encoder and not at the comparators.
+
+Each fault below is a patch with a deliberate bug that signoff applies to a copy of the project, and the row or check it names must then fail.
+
+| Patch | Bug | Fails |
+|---|---|---|
+| tests/faults/buffer_slip.patch | The buffer of comparator 3 reads t4, so code 3 reads as 2 | convert_tt |
+| tests/faults/latch_neighbour.patch | Latch 4 reads the buffer of comparator 5, so transition 4 moves up to tap 5 | model_thresholds_tt |
+| tests/faults/logic_slip.patch | b1 of the encoder takes h5 in place of h6, so code 5 reads as 7 and code 6 as 4 | logic_bench |
+| tests/faults/latch_phase.patch | The latches are transparent while clk is low and hold from its rising edge | logic_bench |
+| tests/faults/tap_strap.patch | tap2 takes the met3 track of tap3 | lvs of signoff/notfa_core.toml |
+
+A latch open on the wrong phase reads the right code after the falling edge, so only the second read catches it.
+`signoff sim signoff/notfa.toml logic` on a copy of commit 629b6a5 with latch_phase.patch applied counted 269 failures in 886 checks, every one on a read before the rising edge, and the same command on the unpatched commit counted none.
+The patched logic bench took 13 s inside `signoff run --only faults`, so latch_phase runs with the other faults.
+
 ## Running it
 
 The project needs the SKY130 kit under $PDK_ROOT (sky130A), ngspice 45, Magic 8.3, netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts under $FLOW_HOME, tclsh 8.6, make, patch, g++, and the sign-off command `signoff`.
