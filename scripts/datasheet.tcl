@@ -1,6 +1,13 @@
 set corners {tt ss_cold ss_hot ff_hot}
 
 source [file join [file dirname [info script]] figures.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches codes.tcl]
+
+# codes.tcl exits on a bad table, which suits a bench's post script. Here the error goes to the
+# caller, which names the run.
+proc fail {message} {
+    error $message
+}
 
 # SIGMAS
 # The sigma rows of values.csv read: offset_sigma_K,"CORNER, sigma of 30 samples",VALUE,mV,NETLIST
@@ -64,6 +71,32 @@ proc tables {spec folder corners} {
     foreach name {transitions offsets decisions} file {transfer offset decision} {
         write_table [file join $folder $file.dat] [lmap k {1 2 3 4 5 6 7} {set ${name}($k)}]
     }
+    foreach corner $corners {
+        write_table [file join $folder powerdown_$corner.dat] \
+                [lmap row [wake_codes [file join $spec powerdown $corner codes.txt]] {join $row}]
+    }
+}
+
+# POWER-DOWN CODES
+# One row a conversion of the power-down bench: its time at the falling clock edge in us, the
+# registered code, the code that vin should give, and en (0 from en falling to en rising).
+proc wake_codes {path} {
+    set table [read_table $path {v(en)}]
+    lassign [thresholds $table] lsb thresholds
+    set falls [edges $table v(en) fall]
+    set rises [edges $table v(en) rise]
+    if {[llength $falls] != 1 || [llength $rises] != 1} {
+        error "$path: en falls [llength $falls] times and rises [llength $rises] times, not once each"
+    }
+    set off [at $table time [lindex $falls 0]]
+    set on [at $table time [lindex $rises 0]]
+    set rows {}
+    foreach conversion [conversions $table] {
+        lassign $conversion input code time
+        set enable [expr {$time <= $off || $time > $on}]
+        lappend rows [list [format %.4f [expr {$time * 1e6}]] $code [ideal_code $thresholds $input] $enable]
+    }
+    return $rows
 }
 
 # PLOTS
@@ -112,6 +145,18 @@ proc plot_script {folder output label corners} {
     }
     lappend lines "'[file join $folder decision.dat]' using 1:6 title 'GATE falls, earliest' with lines lc rgb 'black' dt 2"
     append script "plot [join $lines {, }]\n"
+
+    append script [string map {460 600} $common] "set output '[file join $output powerdown.png]'\n"
+    append script "set multiplot layout 2,2 title [title {Codes through power-down and wake-up} $label]\n"
+    append script "set xlabel 'time (us)'\nset ylabel 'code'\nset xrange \[0:*\]\nset yrange \[-0.5:8.5\]\nset key top right\n"
+    foreach corner $corners style $styles {
+        set data [file join $folder powerdown_$corner.dat]
+        append script "set title '$corner'\n"
+        append script "plot '$data' using 1:(\$4 > 0.5 ? NaN : 8) title 'en low' with lines lw 6 lc rgb 'gray',\
+                '$data' using 1:3 title 'vin' with steps lc rgb 'black' dt 2,\
+                '$data' using 1:2 title 'code' with steps lc $style lw 2\n"
+    }
+    append script "unset multiplot\n"
     return $script
 }
 
