@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all conversion test unit layout antenna picture plots pending crossings saturation chain overdrive clean
+.PHONY: all conversion test unit layout antenna picture plots pending crossings saturation chain overdrive sine clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -112,6 +112,26 @@ overdrive: layout
 build/overdrive/%/sim.log:
 	mkdir -p $(@D)
 	-$(SIGNOFF) sim signoff/notfa.toml decision --corner $(patsubst %/,%,$(dir $*)) --at overdrive=$(notdir $*) --out $(@D)/run > $@ 2>&1
+
+# SINE NEAR NYQUIST
+# Not run by CI: the sine deck on the transistors (benches/sine.toml) and the model bench at every
+# corner, JOBS runs at a time. A run whose row fails exits non-zero, so its status is ignored here
+# and sine.tcl judges the logs, failing on any run that left no figure.
+SINE_CORNERS := tt ss_cold ss_hot ff_hot
+SINE_RUNS := $(foreach corner,$(SINE_CORNERS),build/sine/$(corner)/transistors.log build/sine/$(corner)/model.log)
+
+sine: layout
+	rm -rf build/sine
+	$(MAKE) --no-print-directory -j$(JOBS) $(SINE_RUNS)
+	tclsh scripts/sine.tcl build/sine "$(SINE_CORNERS)"
+
+build/sine/%/transistors.log:
+	mkdir -p $(@D)
+	-$(SIGNOFF) sim benches/sine.toml sine --corner $* --out $(@D)/transistors > $@ 2>&1
+
+build/sine/%/model.log:
+	mkdir -p $(@D)
+	-$(SIGNOFF) sim signoff/notfa.toml model --corner $* --out $(@D)/model > $@ 2>&1
 
 clean:
 	rm -rf build

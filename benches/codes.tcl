@@ -5,6 +5,10 @@ set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 set guard 0.005                 ;# judged only this far from every threshold
 set window 0.0165               ;# transfer window half width
 set ramp 0.016                  ;# transfer ramp half width
+set input_error 0.05            ;# sine input, largest residual and amplitude error over its swing
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] model enob.tcl]
+set sine_deck [file join [file dirname [file normalize [info script]]] sine.sp]
 
 proc fail {message} {
     puts stderr "codes.tcl: $message"
@@ -432,9 +436,70 @@ proc powerdown {table} {
     list pd_conversions $asleep stale_codes $stale wake_ns [format %.3f $wake]
 }
 
+# SINE
+# The record's cycles, length and settling conversions are read from the sine deck's .param line,
+# so that the deck and this reader cannot differ.
+
+proc sine_shape {} {
+    if {![file isfile $::sine_deck]} {
+        fail "no file $::sine_deck"
+    }
+    set channel [open $::sine_deck r]
+    set text [read $channel]
+    close $channel
+    set shape {}
+    foreach name {sine_cycles sine_record sine_settle} {
+        if {![regexp -line "^\\.param\\s.*\\m$name=(\\S+)" $text -> value]
+                || ![string is integer -strict $value] || $value < 0} {
+            fail "$::sine_deck gives no whole $name"
+        }
+        lappend shape [scan $value %d]
+    }
+    return $shape
+}
+
+# vin at the falling edges must be a full-scale sine of the record's cycles, or the table is not
+# the sine deck's. The comparators kick vin by a few mV through its 500 ohm source (3.7 mV rms at
+# tt), so vin may stray from the fitted sine and from the swing by input_error.
+proc sine {table} {
+    lassign [sine_shape] cycles record settle
+    set conversions [conversions $table]
+    set needed [expr {$settle + $record}]
+    if {[llength $conversions] < $needed} {
+        fail "[llength $conversions] conversions, fewer than $settle to settle and $record to record"
+    }
+    set inputs {}
+    set codes {}
+    foreach conversion [lrange $conversions $settle [expr {$needed - 1}]] {
+        lappend inputs [lindex $conversion 0]
+        lappend codes [lindex $conversion 1]
+    }
+
+    set swing [expr {([mean [dict get $table v(vrp)]] - [mean [dict get $table v(vrn)]]) / 2.0}]
+    if {$swing <= 0} {
+        fail "v(vrp) is not above v(vrn)"
+    }
+    if {[catch {enob::fit $inputs $cycles} fitted]} {
+        fail "vin: $fitted"
+    }
+    set residual [expr {[dict get $fitted residual_rms] / $swing}]
+    set amplitude [expr {[dict get $fitted amplitude] / $swing - 1.0}]
+    if {$residual > $::input_error || abs($amplitude) > $::input_error} {
+        fail "vin is not a full-scale sine of $cycles cycles in $record conversions: amplitude\
+                [format %+.1f [expr {100 * $amplitude}]] % of the swing, residual\
+                [format %.1f [expr {100 * $residual}]] %"
+    }
+
+    if {[catch {list [enob::sinad_db $codes $cycles] [enob::bits $codes $cycles]} result]} {
+        fail "codes: $result"
+    }
+    lassign $result sinad bits
+    list conversions $record sinad_db [format %.3f $sinad] enob_bits [format %.3f $bits]
+}
+
 # MAIN
 
-set modes {conversion step transfer decision margin overrange powerdown}
+set modes {conversion step transfer decision margin overrange powerdown sine}
 if {[llength $argv] != 2 || [lindex $argv 0] ni $modes} {
     fail "usage: tclsh codes.tcl [join $modes |] FILE"
 }

@@ -625,6 +625,138 @@ test fail-powerdown-garbled {a garbled en fails} -body {
     fails powerdown [save [join $lines \n]]
 } -result {1 {} 1}
 
+# SINE
+# The sine deck's record: 8 settling conversions, then 63 cycles in 128. Conversion j holds a
+# full-scale sine at record index j - 8 with a phase of 0.1 rad, which keeps every input off a
+# threshold, as in tests/enob.test.
+
+source [file join $root model enob.tcl]
+
+proc sine_inputs {{count 136} {cycles 63} {swing 0.3}} {
+    set inputs {}
+    for {set j 0} {$j < $count} {incr j} {
+        lappend inputs [expr {0.6 + $swing * sin(2.0 * acos(-1) * $cycles * ($j - 8) / 128.0 + 0.1)}]
+    }
+    return $inputs
+}
+
+proc quantised {inputs} {
+    set codes {}
+    foreach input $inputs {
+        lappend codes [expr {min(7, max(0, int(floor(($input - 0.3) / 0.075))))}]
+    }
+    return $codes
+}
+
+proc record {codes} {
+    lrange $codes 8 135
+}
+
+proc shape {path pattern} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set values {}
+    foreach name {sine_cycles sine_record sine_settle} {
+        if {![regexp -line [format $pattern $name] $text -> value]} {
+            error "$path gives no $name"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# enob.test finds 2.96223 bits for this record, and SINAD = 6.02 * 2.96223 + 1.76 = 19.593 dB.
+test sine-ideal {an ideal 3-bit quantiser gives the ideal ENOB} -body {
+    set inputs [sine_inputs]
+    set result [figures sine [table $inputs [quantised $inputs]]]
+    list [dict get $result conversions] [near [dict get $result enob_bits] 2.96223 6e-4] \
+            [near [dict get $result sinad_db] 19.593 6e-4]
+} -result {128 ok ok}
+
+test sine-settle {codes of the settling conversions are dropped} -body {
+    set inputs [sine_inputs]
+    set codes [concat [lrepeat 8 7] [record [quantised $inputs]]]
+    near [pick sine [table $inputs $codes] enob_bits] 2.96223 6e-4
+} -result ok
+
+test sine-references {the swing follows the reference pins} -body {
+    set inputs {}
+    foreach input [sine_inputs] {
+        lappend inputs [expr {0.6 + ($input - 0.6) * 0.2981 / 0.3}]
+    }
+    set codes [quantised [sine_inputs]]
+    near [pick sine [table $inputs $codes -vrp 0.8981 -vrn 0.3019 -vdd 1.71] enob_bits] 2.96223 6e-4
+} -result ok
+
+# One LSB flipped in one code costs about 0.06 bits, computed here from the same record.
+test sine-flip {one wrong code lowers the ENOB by its computed amount} -body {
+    set inputs [sine_inputs]
+    set codes [quantised $inputs]
+    lset codes 18 [expr {[lindex $codes 18] ^ 1}]
+    set expected [enob::bits [record $codes] 63]
+    list [near [pick sine [table $inputs $codes] enob_bits] $expected 6e-4] \
+            [expr {$expected < 2.96223 - 0.05}]
+} -result {ok 1}
+
+test sine-worse {a code flipped in its top bit costs more than one flipped in its lowest} -body {
+    set inputs [sine_inputs]
+    set codes [quantised $inputs]
+    set low $codes
+    set high $codes
+    lset low 50 [expr {[lindex $codes 50] ^ 1}]
+    lset high 50 [expr {[lindex $codes 50] ^ 4}]
+    set low_bits [pick sine [table $inputs $low] enob_bits]
+    set high_bits [pick sine [table $inputs $high] enob_bits]
+    list [near $low_bits [enob::bits [record $low] 63] 6e-4] \
+            [near $high_bits [enob::bits [record $high] 63] 6e-4] [expr {$high_bits < $low_bits - 0.3}]
+} -result {ok ok 1}
+
+# A record of whole cycles repeats, so codes a conversion late are the same record rotated by
+# one, and the fit takes the phase: the ENOB cannot show a delay.
+test sine-delay {codes one conversion late give the ENOB of the record rotated by one} -body {
+    set inputs [sine_inputs]
+    set codes [quantised [concat [lindex $inputs end] [lrange $inputs 0 end-1]]]
+    near [pick sine [table $inputs $codes] enob_bits] [enob::bits [record $codes] 63] 6e-4
+} -result ok
+
+test sine-deck-bench {the sine deck and the model bench convert the same record} -body {
+    list [shape [file join $root benches sine.sp] {^\.param\s.*\m%s=(\S+)}] \
+            [shape [file join $root model bench.tcl] {^set\s+%s\s+(\S+)}]
+} -result {{63 128 8} {63 128 8}}
+
+test fail-sine-short {a table one conversion short fails} -body {
+    set inputs [sine_inputs 135]
+    fails sine [save [table $inputs [quantised $inputs]]]
+} -result {1 {} 1}
+
+test fail-sine-missing-column {a table without a register column fails} -body {
+    set inputs [sine_inputs]
+    fails sine [save [table $inputs [quantised $inputs] -drop v(r1)]]
+} -result {1 {} 1}
+
+test fail-sine-missing-vin {a table without vin fails} -body {
+    set inputs [sine_inputs]
+    fails sine [save [table $inputs [quantised $inputs] -drop v(vin)]]
+} -result {1 {} 1}
+
+test fail-sine-garbled {a garbled register value in the record fails} -body {
+    set inputs [sine_inputs]
+    set lines [split [table $inputs [quantised $inputs]] \n]
+    lset lines 500 [regsub {\S+$} [lindex $lines 500] 1.8e+0O]
+    fails sine [save [join $lines \n]]
+} -result {1 {} 1}
+
+test fail-sine-cycles {vin of 61 cycles in place of 63 fails} -body {
+    set inputs [sine_inputs 136 61]
+    fails sine [save [table $inputs [quantised $inputs]]]
+} -result {1 {} 1}
+
+test fail-sine-half-scale {vin of half the full scale fails} -body {
+    set inputs [sine_inputs 136 63 0.15]
+    fails sine [save [table $inputs [quantised $inputs]]]
+} -result {1 {} 1}
+
 # BAD INPUT
 
 test fail-missing-file {a missing file fails} -body {

@@ -88,8 +88,9 @@ Notfa changes it as follows.
 | layout/antenna.tcl | Magic's antenna check of the drawn core (`make antenna`) |
 | layout/antenna_report.tcl | Reads that check's log and prints its violations |
 | layout/picture.tcl | Draws doc/notfa_core.png from the layout (`make picture`) |
-| benches/ | ngspice decks, the code reader benches/codes.tcl, and configurations for the crossings and the schematic-only analysis |
+| benches/ | ngspice decks, the code reader benches/codes.tcl, and configurations for the crossings, the sine near Nyquist and the schematic-only analysis |
 | scripts/overdrive.tcl | Collects the overdrive sweep of the decision bench (`make overdrive`) |
+| scripts/sine.tcl | Puts the transistors' ENOB for a sine near Nyquist beside the model's (`make sine`) |
 | scripts/datasheet.tcl | Draws the datasheet's plots from a sign-off run (`make plots`) |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | doc/ | The datasheet with its plots, the design review table, the design failures, the late-move note with its three recorded attempts, and the layout picture |
@@ -204,7 +205,7 @@ The project needs the SKY130 kit under $PDK_ROOT (sky130A), ngspice 45, Magic 8.
 - `make layout` draws the core into build/gds/notfa_core.gds and writes build/lef/notfa_core.lef.
 - `make antenna` runs Magic's antenna check on the drawn core and prints its violations.
 - `make test` runs the project's own tests, draws the layout, then runs `signoff run` on each configuration in signoff/, prints the time of each bench, and prints signoff/pending.
-- `make crossings`, `make overdrive`, `make saturation` and `make chain` run the longer sweeps and the schematic-only analysis outside CI.
+- `make crossings`, `make overdrive`, `make sine`, `make saturation` and `make chain` run the longer sweeps and the schematic-only analysis outside CI.
 - `make plots RUN="..."` draws the datasheet's plots from the sign-off run in build/signoff/notfa, and installs Debian's gnuplot-nox for it.
 
 On a fresh machine `bash .ci/run` installs the Debian packages it needs and then calls `make test`.
