@@ -194,6 +194,21 @@ The short step ran 23 mV beyond the end taps at the supply crossings and at the 
 
 Every row but the late move holds at the crossings. The headroom bench's least drops there are 330 mV of V_SD on MV (ff_hot at 1.71 V with high resistors), 138 mV on MT (ss_cold with low resistors), and 204 mV of o's high rest above V_M (ff_hot at 1.71 V).
 
+`make sine` converted a full-scale sine of 63 cycles in 128 conversions (49.2 MHz at 100 MS/s), after 8 settling conversions, on the transistors (benches/sine.sp on the extracted core) and on the model (the model bench), at each corner on commit 3d2db61.
+Both take the same input, swinging between the reference pins as the operating point gives them, and both ENOBs come from the sine fit of model/enob.tcl.
+One transistor run took 163 s of CPU at tt.
+
+| Corner | Transistor ENOB (bits) | Model ENOB (bits) | Model minus transistors (bits) |
+|---|---|---|---|
+| tt | 2.960 | 2.881 | -0.079 |
+| ss_cold | 2.752 | 2.689 | -0.063 |
+| ss_hot | 2.938 | 2.843 | -0.095 |
+| ff_hot | 2.927 | 2.816 | -0.111 |
+
+An ideal 3-bit converter gives 2.962 bits on this record.
+The model reads 0.06 to 0.11 bits below the transistors at every corner.
+At ss_cold the transistors too fall short of the 2.8 bits of the model_enob stretch row, which judges the model alone.
+
 The list of open items is signoff/pending, which `make test` prints.
 
 ## Running it
