@@ -440,12 +440,9 @@ proc powerdown {table} {
 # so that the deck and this reader cannot differ.
 
 proc sine_shape {} {
-    if {![file isfile $::sine_deck]} {
-        fail "no file $::sine_deck"
+    if {[catch {read_text $::sine_deck} text]} {
+        fail $text
     }
-    set channel [open $::sine_deck r]
-    set text [read $channel]
-    close $channel
     set shape {}
     foreach name {sine_cycles sine_record sine_settle} {
         if {![regexp -line "^\\.param\\s.*\\m$name=(\\S+)" $text -> value]
