@@ -373,8 +373,8 @@ proc overrange {table} {
 # first right one after it rises is stale unless it is 7. The wake-up time runs from en rising to
 # the falling clock edge that starts the last run of right conversions, which lasts to the end.
 
-proc powerdown {table} {
-    lassign [thresholds $table] lsb thresholds
+# The times at which en falls and rises.
+proc enable_edges {table} {
     set falls [edges $table v(en) fall]
     set rises [edges $table v(en) rise]
     if {[llength $falls] != 1 || [llength $rises] != 1} {
@@ -385,6 +385,12 @@ proc powerdown {table} {
     if {$on <= $off} {
         fail "en rises before it falls"
     }
+    list $off $on
+}
+
+proc powerdown {table} {
+    lassign [thresholds $table] lsb thresholds
+    lassign [enable_edges $table] off on
 
     set asleep 0
     set stale 0

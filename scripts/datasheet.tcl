@@ -83,13 +83,7 @@ proc tables {spec folder corners} {
 proc wake_codes {path} {
     set table [read_table $path {v(en)}]
     lassign [thresholds $table] lsb thresholds
-    set falls [edges $table v(en) fall]
-    set rises [edges $table v(en) rise]
-    if {[llength $falls] != 1 || [llength $rises] != 1} {
-        error "$path: en falls [llength $falls] times and rises [llength $rises] times, not once each"
-    }
-    set off [at $table time [lindex $falls 0]]
-    set on [at $table time [lindex $rises 0]]
+    lassign [enable_edges $table] off on
     set rows {}
     foreach conversion [conversions $table] {
         lassign $conversion input code time
