@@ -1,16 +1,25 @@
 #!/usr/bin/env tclsh
 
 set root [pwd]
+source [file join $root scripts figures.tcl]
 source [file join $root model thresholds.tcl]
 source [file join $root model enob.tcl]
 source [file join $root model linearity.tcl]
 source [file join $root model verilate.tcl]
+source [file join $root model wake.tcl]
 
 set kit_cells {buf_1 clkbuf_2 dlxtp_1 and2b_1 or4_1 dfxtp_1}
 set ramp_step 0.0001                ;# V, model ramp
 set sine_cycles 63                  ;# in 128 conversions, 49.2 MHz at 100 MS/s
 set sine_record 128
 set sine_settle 8                   ;# conversions dropped before the record
+set clock_fall 6.05                 ;# ns, first falling edge of the testbench's clock
+set clock_period 10.0               ;# ns
+set wake_code 0                     ;# input of model/wake.sp, at the centre of this code
+set powerdown {48 350}              ;# ns, en low in the model's power-down run
+set powerdown_codes {5 2}           ;# code centres before and after the move in power-down
+set powerdown_move 10               ;# conversion at which the input moves
+set powerdown_count 80              ;# conversions
 
 proc fail {message} {
     puts stderr "bench.tcl: $message"
@@ -36,15 +45,6 @@ foreach path [list $dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
     }
 }
 
-proc read_file {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -56,7 +56,10 @@ proc write_file {path text} {
 write_file [file join $dir .spiceinit] \
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
-set library [read_file [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
+set path [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+if {[catch {read_text $path} library]} {
+    fail "cannot read $path"
+}
 set cells {}
 foreach cell $kit_cells {
     set start [string first "\n.subckt sky130_fd_sc_hd__$cell " $library]
@@ -69,7 +72,10 @@ foreach cell $kit_cells {
 }
 write_file [file join $dir kit.spice] $cells
 
-set top [read_file [file join $root spice notfa.spice]]
+set path [file join $root spice notfa.spice]
+if {[catch {read_text $path} top]} {
+    fail "cannot read $path"
+}
 if {![regsub -line {^\.include notfa_core\.spice$} $top {} top]} {
     fail "spice/notfa.spice does not include notfa_core.spice"
 }
@@ -81,9 +87,12 @@ write_file [file join $dir notfa.spice] $top
 proc stage {deck} {
     global dir env
     set folder [file dirname [file normalize $deck]]
+    if {[catch {read_text $deck} text]} {
+        fail "cannot read $deck"
+    }
     set lines {}
     set ended 0
-    foreach line [split [read_file $deck] \n] {
+    foreach line [split $text \n] {
         if {[regexp {^\.include\s+(\S+)\s*$} $line -> path]} {
             if {[file tail $path] eq "notfa.spice"} {
                 lappend lines ".include $env(SIGNOFF_NETLIST)" ".include [file join $dir kit.spice]" \
@@ -120,7 +129,9 @@ proc simulate {deck names} {
     if {[catch {exec ngspice -b [file tail $staged] > $log 2>@1} message]} {
         fail "ngspice failed on $deck, see $log"
     }
-    set text [read_file $log]
+    if {[catch {read_text $log} text]} {
+        fail "cannot read $log"
+    }
     if {[regexp -nocase -line {^.*error.*$} $text line]} {
         fail "$deck: $line (see $log)"
     }
@@ -144,7 +155,8 @@ cd $dir
 
 # BLOCK SIMULATIONS
 # Taps from the operating point, offsets from the DC sweep of each comparator with its squarer,
-# delays from steps of the input at four overdrives.
+# delays from moves of the input to four overdrives from three starts, and the wake-up from
+# power-down.
 set names {vrp_v vrn_v}
 for {set k 1} {$k <= 7} {incr k} {
     lappend names tap${k}_v
@@ -168,21 +180,33 @@ write_file [file join $dir thresholds.spice] ".param [join $parameters]\n"
 set names {}
 for {set i 0} {$i < 4} {incr i} {
     lappend names overdrive${i}_mv hold${i}_ns
-    for {set k 1} {$k <= 7} {incr k} {
-        lappend names rise${k}_${i}_ns fall${k}_${i}_ns
+}
+for {set k 1} {$k <= 7} {incr k} {
+    for {set s 0} {$s < 3} {incr s} {
+        lappend names from${k}_${s}_up_mv from${k}_${s}_down_mv
+        for {set i 0} {$i < 4} {incr i} {
+            lappend names rise${k}_${s}_${i}_ns fall${k}_${s}_${i}_ns
+        }
     }
 }
 set delays [simulate [file join $root model delays.sp] $names]
-for {set i 0} {$i < 4} {incr i} {
-    for {set k 1} {$k <= 7} {incr k} {
-        foreach direction {rise fall} {
-            set value [dict get $delays ${direction}${k}_${i}_ns]
-            if {$value <= 0 || $value >= [dict get $delays hold${i}_ns]} {
-                fail "comparator $k: $direction delay of $value ns at [dict get $delays overdrive${i}_mv] mV\
-                        is outside its hold"
+for {set k 1} {$k <= 7} {incr k} {
+    for {set s 0} {$s < 3} {incr s} {
+        for {set i 0} {$i < 4} {incr i} {
+            foreach direction {rise fall} {
+                set value [dict get $delays ${direction}${k}_${s}_${i}_ns]
+                if {$value <= 0 || $value >= [dict get $delays hold${i}_ns]} {
+                    fail "comparator $k: $direction delay of $value ns at [dict get $delays overdrive${i}_mv] mV\
+                            from start $s is outside its hold"
+                }
             }
         }
     }
+}
+
+simulate [file join $root model wake.sp] {}
+if {[catch {wake::block_ns [file join $dir wake.txt] $wake_code} wake_ns]} {
+    fail "model/wake.sp: $wake_ns"
 }
 
 # PARAMETERS
@@ -192,16 +216,21 @@ for {set i 0} {$i < 4} {incr i} {
     lappend overdrives [format %g [dict get $delays overdrive${i}_mv]]
 }
 append text "overdrive_mv [join $overdrives]\n"
+append text [format "wake_ns %.3f\n" $wake_ns]
 for {set k 1} {$k <= 7} {incr k} {
-    set line [format "comparator %d tap %.7f offset_mv %.4f" $k \
+    append text [format "comparator %d tap %.7f offset_mv %.4f\n" $k \
             [expr {([dict get $op tap${k}_v] - $vrn) / ($vrp - $vrn)}] [dict get $offsets offset${k}_mv]]
-    foreach direction {rise fall} {
-        append line " ${direction}_ns"
-        for {set i 0} {$i < 4} {incr i} {
-            append line [format " %.4f" [dict get $delays ${direction}${k}_${i}_ns]]
+}
+for {set k 1} {$k <= 7} {incr k} {
+    foreach direction {rise fall} side {up down} {
+        for {set s 0} {$s < 3} {incr s} {
+            set line [format "delay %d %s from_mv %.2f ns" $k $direction [dict get $delays from${k}_${s}_${side}_mv]]
+            for {set i 0} {$i < 4} {incr i} {
+                append line [format " %.4f" [dict get $delays ${direction}${k}_${s}_${i}_ns]]
+            }
+            append text $line\n
         }
     }
-    append text $line\n
 }
 set params [file join $dir params.txt]
 write_file $params $text
@@ -233,6 +262,36 @@ foreach sample [lrange $sine $sine_settle end] {
     lappend codes [lindex $sample 1]
 }
 
+# POWER-DOWN
+# The input moves from one code centre to another while en is low, so that comparators must
+# change state across the power-down. Conversion j takes the falling clock edge at
+# clock_fall + j clock_period.
+proc centre {code} {
+    global vrp vrn
+    expr {$vrn + ($code + 0.5) * ($vrp - $vrn) / 8.0}
+}
+
+lassign $powerdown_codes before after
+set levels {}
+for {set j 0} {$j < $powerdown_count} {incr j} {
+    lappend levels [format %.7f [centre [expr {$j < $powerdown_move ? $before : $after}]]]
+}
+write_file powerdown_levels.txt [join $levels \n]\n
+set samples [convert powerdown $powerdown_count +levels=powerdown_levels.txt +powerdown=[join $powerdown ,]]
+set conversions {}
+set j 0
+foreach sample $samples {
+    set right [expr {[lindex $sample 1] == ($j < $powerdown_move ? $before : $after)}]
+    lappend conversions [list [expr {$clock_fall + $j * $clock_period}] [lindex $sample 1] $right]
+    incr j
+}
+if {[catch {wake::powerdown $conversions {*}$powerdown} woken]} {
+    fail "model power-down: $woken"
+}
+if {[dict get $woken stale] > 0} {
+    fail "model power-down: [dict get $woken stale] codes other than 7 before the first right code"
+}
+
 # TRANSISTORS
 simulate [file join $root benches transfer.sp] {}
 
@@ -255,3 +314,5 @@ puts "threshold_error_mv = [format %.3f [expr {1e3 * $gap}]]"
 puts "enob_bits = [format %.3f $bits]"
 puts "inl_lsb = [format %.4f $inl]"
 puts "dnl_lsb = [format %.4f $dnl]"
+puts "wake_ns = [format %.3f $wake_ns]"
+puts "model_wake_ns = [format %.3f [dict get $woken wake_ns]]"

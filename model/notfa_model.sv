@@ -5,6 +5,7 @@ module notfa_model (
     input  real  vin,
     input  real  vrp,
     input  real  vrn,
+    input  logic en,
     input  logic clk,
     output logic b2, b1, b0
 );
@@ -12,7 +13,7 @@ module notfa_model (
     logic t1, t2, t3, t4, t5, t6, t7;
 
     notfa_core_model core (
-        .vin(vin), .vrp(vrp), .vrn(vrn),
+        .vin(vin), .vrp(vrp), .vrn(vrn), .en(en),
         .t1(t1), .t2(t2), .t3(t3), .t4(t4), .t5(t5), .t6(t6), .t7(t7)
     );
 

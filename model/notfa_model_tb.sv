@@ -11,6 +11,7 @@ module notfa_model_tb;
 
     real  vin, vrp, vrn;
     logic clk = 0;
+    logic en = 1;
     logic b2, b1, b0;
     real  levels [$];
     real  sampled;
@@ -77,6 +78,21 @@ module notfa_model_tb;
                     vin = from + (levels[j] - from) * i / 10.0;
                 end
             end
+        end
+    end
+
+    // ENABLE
+    // Low from FROM_NS to TO_NS of +powerdown=FROM_NS,TO_NS, high otherwise.
+    initial begin
+        string span;
+        real from_ns, to_ns;
+        if ($value$plusargs("powerdown=%s", span)) begin
+            if ($sscanf(span, "%f,%f", from_ns, to_ns) != 2 || from_ns <= 0.0 || to_ns <= from_ns)
+                $fatal(1, "notfa_model_tb: not a power-down interval: %s", span);
+            #(from_ns);
+            en = 0;
+            #(to_ns - from_ns);
+            en = 1;
         end
     end
 

@@ -37,4 +37,12 @@ test conversions-6 {a fatal message of the model fails} -body {
     verilate::conversions "[case_text verilate_run.txt]%Fatal: notfa_core_model: no +params=PATH\n" 4
 } -returnCodes error -result {model: %Fatal: notfa_core_model: no +params=PATH}
 
+test conversions-7 {a refused wake-up line fails the run} -body {
+    verilate::conversions "%Fatal: notfa_core_model: params.txt: bad line: wake_ns 1O0\n[case_text verilate_run.txt]" 4
+} -returnCodes error -result {model: %Fatal: notfa_core_model: params.txt: bad line: wake_ns 1O0}
+
+test conversions-8 {a refused power-down interval fails the run} -body {
+    verilate::conversions "[case_text verilate_run.txt]%Fatal: notfa_model_tb: not a power-down interval: 80,30\n" 4
+} -returnCodes error -result {model: %Fatal: notfa_model_tb: not a power-down interval: 80,30}
+
 cleanupTests
