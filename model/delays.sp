@@ -1,4 +1,4 @@
-Notfa model: comparator delays at four overdrives from three starts in both directions
+Notfa model: comparator delays at five overdrives from three starts in both directions
 .include ../spice/notfa.spice
 .include ../benches/core_fixture.spice
 .include thresholds.spice
@@ -65,16 +65,16 @@ compose crossing values 0 1 0 1
 * INPUT
 * For each comparator, start and overdrive: rest at the low start, up to threshold plus overdrive,
 * rest at the high start, down to threshold minus overdrive. Each hold after a crossing move is
-* at least 1.5 times the longest delay at that overdrive at tt and ss_cold.
-compose overdrives values 5m 10m 20m 60m
-compose holds values 25n 15n 10n 8n
-foreach i 0 1 2 3
+* at least twice the longest delay at that overdrive at every corner.
+compose overdrives values 5m 10m 20m 60m 150m
+compose holds values 25n 15n 10n 8n 6n
+foreach i 0 1 2 3 4
   let overdrive{$i}_mv = 1000*overdrives[$i]
   let hold{$i}_ns = 1e9*holds[$i]
   print overdrive{$i}_mv hold{$i}_ns
 end
 let edge = 100p
-let moves = 7*3*4*4
+let moves = 7*3*5*4
 let wave = vector(4*moves + 4)
 let starts = vector(moves)
 let level = lows[0]
@@ -86,7 +86,7 @@ let move = 0
 foreach k 1 2 3 4 5 6 7
   let threshold = thresholds[$k - 1]
   foreach s 0 1 2
-    foreach i 0 1 2 3
+    foreach i 0 1 2 3 4
       let levels = vector(4)
       let times = vector(4)
       let levels[0] = lows[3*($k - 1) + $s]
@@ -125,25 +125,26 @@ set setup = $curplot
 * MOVES
 * The step is capped at 500 ps, which moved no delay by more than 60 ps from a 200 ps cap at tt
 * in half the run time.
-save vin t1 t2 t3 t4 t5 t6 t7
+save vin d1 d2 d3 d4 d5 d6 d7
 tran 20p $stop 0 500p
 
 * PER COMPARATOR
-* Delay from vin crossing the threshold to t crossing vdd/2. A delay longer than its hold ran past
-* the next move and is no measurement.
+* Delay from vin crossing the threshold to the output of t's buffer crossing vdd/2, where the
+* converter's latch takes it. A delay longer than its hold ran past the next move and is no
+* measurement.
 let half = {$setup}.half
 foreach k 1 2 3 4 5 6 7
   let threshold = {$setup}.thresholds[$k - 1]
   foreach s 0 1 2
-    foreach i 0 1 2 3
-      let up = {$setup}.starts[48*($k - 1) + 16*$s + 4*$i + 1]
-      let down = {$setup}.starts[48*($k - 1) + 16*$s + 4*$i + 3]
+    foreach i 0 1 2 3 4
+      let up = {$setup}.starts[60*($k - 1) + 20*$s + 4*$i + 1]
+      let down = {$setup}.starts[60*($k - 1) + 20*$s + 4*$i + 3]
       meas tran vin_up when v(vin)=$&threshold rise=1 td=$&up
-      meas tran t_up when v(t$k)=$&half rise=1 td=$&up
+      meas tran d_up when v(d$k)=$&half rise=1 td=$&up
       meas tran vin_down when v(vin)=$&threshold fall=1 td=$&down
-      meas tran t_down when v(t$k)=$&half fall=1 td=$&down
-      let rise{$k}_{$s}_{$i}_ns = 1e9*(t_up - vin_up)
-      let fall{$k}_{$s}_{$i}_ns = 1e9*(t_down - vin_down)
+      meas tran d_down when v(d$k)=$&half fall=1 td=$&down
+      let rise{$k}_{$s}_{$i}_ns = 1e9*(d_up - vin_up)
+      let fall{$k}_{$s}_{$i}_ns = 1e9*(d_down - vin_down)
       print rise{$k}_{$s}_{$i}_ns fall{$k}_{$s}_{$i}_ns
     end
   end

@@ -9,7 +9,7 @@ module notfa_core_model (
     output logic t1, t2, t3, t4, t5, t6, t7
 );
 
-    localparam int Points = 4;          // overdrives of a delay table
+    localparam int Points = 5;          // overdrives of a delay table
     localparam int Starts = 3;          // rests before the move, nearest first
     localparam int Rise = 0;            // t going high, vin moving up
     localparam int Fall = 1;
@@ -18,7 +18,7 @@ module notfa_core_model (
     real  offset [1:7];                 // V
     real  overdrive [Points];           // V, in rising order
     real  start [1:7][2][Starts];       // V, from the threshold on the side that the move leaves
-    real  table_ns [1:7][2][Starts][Points];    // vin crossing the threshold to t crossing vdd/2
+    real  table_ns [1:7][2][Starts][Points];    // vin crossing the threshold to t at the latch
     real  wake_ns;                      // en rising to the last t settled
 
     logic [7:1] t;
@@ -72,8 +72,8 @@ module notfa_core_model (
             if (line.len() == 0 || line[0] == "#")
                 continue;
             if (line.substr(0, 12) == "overdrive_mv ") begin
-                count = $sscanf(line, "overdrive_mv %f %f %f %f",
-                                table_mv[0], table_mv[1], table_mv[2], table_mv[3]);
+                count = $sscanf(line, "overdrive_mv %f %f %f %f %f",
+                                table_mv[0], table_mv[1], table_mv[2], table_mv[3], table_mv[4]);
                 if (count != Points || !clean(line, 1 + Points) || has_overdrives)
                     $fatal(1, "notfa_core_model: %s: bad line: %s", path, line);
                 for (int i = 0; i < Points; i++) begin
@@ -98,8 +98,8 @@ module notfa_core_model (
                 offset[k] = 1e-3 * offset_mv;
                 given[k] = 1;
             end else if (line.substr(0, 5) == "delay ") begin
-                count = $sscanf(line, "delay %d %s from_mv %f ns %f %f %f %f", k, direction, from_mv,
-                                delay_read[0], delay_read[1], delay_read[2], delay_read[3]);
+                count = $sscanf(line, "delay %d %s from_mv %f ns %f %f %f %f %f", k, direction, from_mv,
+                                delay_read[0], delay_read[1], delay_read[2], delay_read[3], delay_read[4]);
                 d = direction == "rise" ? Rise : direction == "fall" ? Fall : -1;
                 if (count != 3 + Points || !clean(line, 6 + Points) || k < 1 || k > 7 || d < 0 || lines[k][d] == Starts)
                     $fatal(1, "notfa_core_model: %s: bad line: %s", path, line);

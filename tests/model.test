@@ -136,7 +136,7 @@ proc refused {params} {
 
 test model-5 {a delay line short of a delay fails} -constraints built -body {
     refused model_params_garbled.txt
-} -match glob -result {*model_params_garbled.txt: bad line: delay 5 fall from_mv 150 ns 9 7 5}
+} -match glob -result {*model_params_garbled.txt: bad line: delay 5 fall from_mv 150 ns 9 7 5 3}
 
 test model-6 {a missing comparator fails} -constraints built -body {
     refused model_params_short.txt

@@ -82,7 +82,7 @@ Notfa changes it as follows.
 | spice/notfa_core.spice | Bias, ladder, comparators and squarers, the schematic that LVS compares with the layout |
 | spice/notfa.spice | The converter: core, buffers, latches and encoder |
 | rtl/notfa_logic.sv | The latches and encoder as SystemVerilog |
-| model/ | The real-number model of the core in Verilator, the model bench, the threshold extractor, the sine fit and the logic check around the model |
+| model/ | The real-number model of the core in Verilator with its enable and wake-up, the model bench with its block decks, the threshold extractor, the sine fit, the wake-up reader and the logic check around the model |
 | flow/ | The OpenROAD flow of the logic on sky130hd and its slack and violation readers |
 | layout/notfa_core.tcl | The Magic script that draws notfa_core from the kit's device generators and writes its LEF |
 | layout/antenna.tcl | Magic's antenna check of the drawn core (`make antenna`) |

@@ -168,10 +168,14 @@ Notfa changes it as follows.
 ## Model
 
 model/notfa_core_model.sv is a real-number model of notfa_core for the chip's simulations in Verilator, and model/notfa_model.sv joins it to the latches and encoder of rtl/notfa_logic.sv.
-Each comparator holds its tap as a fraction of vrp - vrn, its offset, and its delay as a function of overdrive, read from a parameter file for one corner.
-The model bench makes that file from block simulations of the extracted core at the same corner and compares the model's transitions with the transistors' on the transfer deck.
-The model bench makes it from an operating point of the core (taps), the DC sweep of each comparator with its squarer (offsets) and a short transient at 5, 10, 20 and 60 mV of overdrive in both directions (delays), never from the transfer deck that it is judged against.
-The model has no en input yet, so it stands for the converter while en is high.
+Each comparator holds its tap as a fraction of vrp - vrn, its offset, and its delays, read from a parameter file for one corner with the wake-up time of the bank.
+A delay is read at the largest overdrive reached since the input crossed the threshold and at the depth, the farthest that the input had gone on the other side since the comparator last switched.
+The delays come from moves to 5, 10, 20, 60 and 150 mV of overdrive from three starts in each direction: steps from half an LSB and from one LSB, and a ramp from the far end of the range at the steepest slope of a full-scale sine within the band, pi times 50 MHz times vrp - vrn.
+A fast input leaves the comparator at its far rest and keeps driving it well past the threshold, so its delays differ from those of a step from half an LSB.
+Each delay runs to the output of the buf_1 after t, where the converter's latch takes it, since the model's latches are the RTL's and have no delay of their own.
+With en low every t is high, so the model reads code 7 while clk runs, and every t takes its settled state at once when the wake-up time after en rising has passed.
+The model bench makes the parameter file from block simulations of the extracted core at the same corner: an operating point of the core (taps), the DC sweep of each comparator with its squarer (offsets), a transient of the moves (model/delays.sp) and a transient from power-down with vin at the centre of code 0 (model/wake.sp), never from the transfer, sine or power-down decks that the model is judged against.
+It compares the model's transitions with the transistors' on the transfer deck, converts the sine, and runs the model through a power-down with the input moved while en is low, failing on any code other than 7 before the first right code.
 In the same sign-off run it gave:
 
 | Corner | threshold_error_mv | enob_bits | inl_lsb | dnl_lsb |
