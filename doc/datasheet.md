@@ -100,6 +100,7 @@ The last eleven rows are the project's own.
 systematic_offset and squarer_match hold the match of the squarer to the comparator, which no row of the specification holds alone, and model_thresholds_tt is the row on which the model fault is judged.
 step_mismatch and step_margin hold the full-scale step on real parts, the power-down rows the power-down input, and overrange and beyond_range the inputs beyond the references.
 The model's ENOB reaches 2.8 bits at tt, ss_hot and ff_hot (2.88, 2.84 and 2.82 bits) but not at ss_cold.
+The model with its delays from three starts reaches it at every corner when its bench is run alone (2.91, 2.81, 2.97 and 2.92 bits, Model below).
 
 ### Power-down and wake-up
 
@@ -176,7 +177,7 @@ Each delay runs to the output of the buf_1 after t, where the converter's latch 
 With en low every t is high, so the model reads code 7 while clk runs, and every t takes its settled state at once when the wake-up time after en rising has passed.
 The model bench makes the parameter file from block simulations of the extracted core at the same corner: an operating point of the core (taps), the DC sweep of each comparator with its squarer (offsets), a transient of the moves (model/delays.sp) and a transient from power-down with vin at the centre of code 0 (model/wake.sp), never from the transfer, sine or power-down decks that the model is judged against.
 It compares the model's transitions with the transistors' on the transfer deck, converts the sine, and runs the model through a power-down with the input moved while en is low, failing on any code other than 7 before the first right code.
-In the same sign-off run it gave:
+In the same sign-off run, before the model took en and its delays from three starts, it gave:
 
 | Corner | threshold_error_mv | enob_bits | inl_lsb | dnl_lsb |
 |---|---|---|---|---|
@@ -184,6 +185,18 @@ In the same sign-off run it gave:
 | ss_cold | 0.858 | 2.689 | 0.0054 | 0.0094 |
 | ss_hot | 0.986 | 2.843 | 0.0072 | 0.0098 |
 | ff_hot | 0.495 | 2.816 | 0.0034 | 0.0038 |
+
+The model bench of commit 7ebd1e2, run alone at each corner with `signoff sim signoff/notfa.toml model --corner CORNER` on the extracted core, gave:
+
+| Corner | threshold_error_mv | enob_bits | inl_lsb | dnl_lsb | wake_ns | model_wake_ns |
+|---|---|---|---|---|---|---|
+| tt | 0.788 | 2.910 | 0.0036 | 0.0063 | 203.86 | 206.05 |
+| ss_cold | 0.858 | 2.812 | 0.0054 | 0.0094 | 228.78 | 236.05 |
+| ss_hot | 0.986 | 2.966 | 0.0063 | 0.0096 | 182.54 | 186.05 |
+| ff_hot | 0.495 | 2.922 | 0.0029 | 0.0029 | 174.62 | 176.05 |
+
+wake_ns is the bank's wake-up in model/wake.sp, from en rising to the last t settled.
+model_wake_ns runs from en rising to the falling clock edge of the model's first right code, as the power-down bench measures the converter (208, 228, 188 and 178 ns), so it lies within one clock period after wake_ns.
 
 ENOB is taken from a three-parameter sine fit of 128 conversions of a full-scale sine at 49.2 MHz (63 cycles), and INL and DNL from the model's slow ramp against the line through its first and last transitions.
 
