@@ -101,7 +101,8 @@ module notfa_core_model (
                 count = $sscanf(line, "delay %d %s from_mv %f ns %f %f %f %f %f", k, direction, from_mv,
                                 delay_read[0], delay_read[1], delay_read[2], delay_read[3], delay_read[4]);
                 d = direction == "rise" ? Rise : direction == "fall" ? Fall : -1;
-                if (count != 3 + Points || !clean(line, 6 + Points) || k < 1 || k > 7 || d < 0 || lines[k][d] == Starts)
+                if (count != 3 + Points || !clean(line, 6 + Points) || k < 1 || k > 7 || d < 0
+                        || lines[k][d] == Starts)
                     $fatal(1, "notfa_core_model: %s: bad line: %s", path, line);
                 if (lines[k][d] > 0 && 1e-3 * from_mv <= start[k][d][lines[k][d] - 1])
                     $fatal(1, "notfa_core_model: %s: starts must move away: %s", path, line);
@@ -234,58 +235,59 @@ module notfa_core_model (
     // comparator switches once the input has stayed past its threshold for the delay, and a
     // crossing back cancels it.
     always @(vin or vrp or vrn or en or decide or woken) begin
-        if (!loaded) begin
-        end else if (!en) begin
-            awake = 0;
-            waking = 0;
-            t = '1;
-        end else if (!awake) begin
-            if (!waking) begin
-                waking = 1;
-                enabled_at = $realtime;
-                fork
-                    begin
-                        #(wake_ns);
-                        -> woken;
-                    end
-                join_none
-            end else if ($realtime >= enabled_at + wake_ns - 1e-3) begin
-                settle();
-                awake = 1;
+        if (loaded) begin
+            if (!en) begin
+                awake = 0;
                 waking = 0;
-            end
-        end else begin
-            for (int k = 1; k <= 7; k++) begin
-                logic above;
-                real due;
-                above = vin > threshold(k);
-                if (above == t[k]) begin
-                    pending[k] = 0;
-                    if (distance(k) > depth[k])
-                        depth[k] = distance(k);
-                end else begin
-                    if (!pending[k]) begin
-                        pending[k] = 1;
-                        crossed_at[k] = $realtime;
-                        largest[k] = 0.0;
-                        scheduled[k] = -1.0;
-                    end
-                    if (distance(k) > largest[k])
-                        largest[k] = distance(k);
-                    due = crossed_at[k] + delay(k, above ? Rise : Fall, largest[k], depth[k]);
-                    if ($realtime >= due - 1e-3) begin     // within the 1 ps precision
-                        t[k] = above;
+                t = '1;
+            end else if (!awake) begin
+                if (!waking) begin
+                    waking = 1;
+                    enabled_at = $realtime;
+                    fork
+                        begin
+                            #(wake_ns);
+                            -> woken;
+                        end
+                    join_none
+                end else if ($realtime >= enabled_at + wake_ns - 1e-3) begin
+                    settle();
+                    awake = 1;
+                    waking = 0;
+                end
+            end else begin
+                for (int k = 1; k <= 7; k++) begin
+                    logic above;
+                    real due;
+                    above = vin > threshold(k);
+                    if (above == t[k]) begin
                         pending[k] = 0;
-                        depth[k] = distance(k);
-                    end else if (due != scheduled[k]) begin
-                        scheduled[k] = due;
-                        fork
-                            automatic real pause = due - $realtime;
-                            begin
-                                #(pause);
-                                -> decide;
-                            end
-                        join_none
+                        if (distance(k) > depth[k])
+                            depth[k] = distance(k);
+                    end else begin
+                        if (!pending[k]) begin
+                            pending[k] = 1;
+                            crossed_at[k] = $realtime;
+                            largest[k] = 0.0;
+                            scheduled[k] = -1.0;
+                        end
+                        if (distance(k) > largest[k])
+                            largest[k] = distance(k);
+                        due = crossed_at[k] + delay(k, above ? Rise : Fall, largest[k], depth[k]);
+                        if ($realtime >= due - 1e-3) begin     // within the 1 ps precision
+                            t[k] = above;
+                            pending[k] = 0;
+                            depth[k] = distance(k);
+                        end else if (due != scheduled[k]) begin
+                            scheduled[k] = due;
+                            fork
+                                automatic real pause = due - $realtime;
+                                begin
+                                    #(pause);
+                                    -> decide;
+                                end
+                            join_none
+                        end
                     end
                 end
             end

@@ -2,17 +2,16 @@ Notfa model: wake-up of the comparator bank from power-down
 .include ../spice/notfa.spice
 .include ../benches/core_fixture.spice
 
-* LEVELS
-* The sources carry the values into the control section and drive nothing. The input sits at the
-* centre of code 0, so every t must fall from its power-down high.
+* INPUT
+* At the centre of code 0, so every t must fall from its power-down high. The source carries the
+* level into the control section and drives nothing.
 vcentre centre 0 {vrn + 0.5*lsb}
-vlevel level 0 {vdd}
 
 .control
-save centre level
+save centre vdd
 op
 let centre = v(centre)
-let level = v(level)
+let level = v(vdd)
 set centre = "$&centre"
 
 * POWER-DOWN
