@@ -100,6 +100,7 @@ The last eleven rows are the project's own.
 systematic_offset and squarer_match hold the match of the squarer to the comparator, which no row of the specification holds alone, and model_thresholds_tt is the row on which the model fault is judged.
 step_mismatch and step_margin hold the full-scale step on real parts, the power-down rows the power-down input, and overrange and beyond_range the inputs beyond the references.
 The model's ENOB reaches 2.8 bits at tt, ss_hot and ff_hot (2.88, 2.84 and 2.82 bits) but not at ss_cold.
+The model with its delays from three starts reaches it at every corner when its bench is run alone (2.91, 2.81, 2.97 and 2.92 bits, Model below).
 
 ### Power-down and wake-up
 
@@ -168,11 +169,15 @@ Notfa changes it as follows.
 ## Model
 
 model/notfa_core_model.sv is a real-number model of notfa_core for the chip's simulations in Verilator, and model/notfa_model.sv joins it to the latches and encoder of rtl/notfa_logic.sv.
-Each comparator holds its tap as a fraction of vrp - vrn, its offset, and its delay as a function of overdrive, read from a parameter file for one corner.
-The model bench makes that file from block simulations of the extracted core at the same corner and compares the model's transitions with the transistors' on the transfer deck.
-The model bench makes it from an operating point of the core (taps), the DC sweep of each comparator with its squarer (offsets) and a short transient at 5, 10, 20 and 60 mV of overdrive in both directions (delays), never from the transfer deck that it is judged against.
-The model has no en input yet, so it stands for the converter while en is high.
-In the same sign-off run it gave:
+Each comparator holds its tap as a fraction of vrp - vrn, its offset, and its delays, read from a parameter file for one corner with the wake-up time of the bank.
+A delay is read at the largest overdrive reached since the input crossed the threshold and at the depth, the farthest that the input had gone on the other side since the comparator last switched.
+The delays come from moves to 5, 10, 20, 60 and 150 mV of overdrive from three starts in each direction: steps from half an LSB and from one LSB, and a ramp from the far end of the range at the steepest slope of a full-scale sine within the band, pi times 50 MHz times vrp - vrn.
+A fast input leaves the comparator at its far rest and keeps driving it well past the threshold, so its delays differ from those of a step from half an LSB.
+Each delay runs to the output of the buf_1 after t, where the converter's latch takes it, since the model's latches are the RTL's and have no delay of their own.
+With en low every t is high, so the model reads code 7 while clk runs, and every t takes its settled state at once when the wake-up time after en rising has passed.
+The model bench makes the parameter file from block simulations of the extracted core at the same corner: an operating point of the core (taps), the DC sweep of each comparator with its squarer (offsets), a transient of the moves (model/delays.sp) and a transient from power-down with vin at the centre of code 0 (model/wake.sp), never from the transfer, sine or power-down decks that the model is judged against.
+It compares the model's transitions with the transistors' on the transfer deck, converts the sine, and runs the model through a power-down with the input moved while en is low, failing on any code other than 7 before the first right code.
+In the same sign-off run, before the model took en and its delays from three starts, it gave:
 
 | Corner | threshold_error_mv | enob_bits | inl_lsb | dnl_lsb |
 |---|---|---|---|---|
@@ -180,6 +185,18 @@ In the same sign-off run it gave:
 | ss_cold | 0.858 | 2.689 | 0.0054 | 0.0094 |
 | ss_hot | 0.986 | 2.843 | 0.0072 | 0.0098 |
 | ff_hot | 0.495 | 2.816 | 0.0034 | 0.0038 |
+
+The model bench of commit 7ebd1e2, run alone at each corner with `signoff sim signoff/notfa.toml model --corner CORNER` on the extracted core, gave:
+
+| Corner | threshold_error_mv | enob_bits | inl_lsb | dnl_lsb | wake_ns | model_wake_ns |
+|---|---|---|---|---|---|---|
+| tt | 0.788 | 2.910 | 0.0036 | 0.0063 | 203.86 | 206.05 |
+| ss_cold | 0.858 | 2.812 | 0.0054 | 0.0094 | 228.78 | 236.05 |
+| ss_hot | 0.986 | 2.966 | 0.0063 | 0.0096 | 182.54 | 186.05 |
+| ff_hot | 0.495 | 2.922 | 0.0029 | 0.0029 | 174.62 | 176.05 |
+
+wake_ns is the bank's wake-up in model/wake.sp, from en rising to the last t settled.
+model_wake_ns runs from en rising to the falling clock edge of the model's first right code, as the power-down bench measures the converter (208, 228, 188 and 178 ns), so it lies within one clock period after wake_ns.
 
 ENOB is taken from a three-parameter sine fit of 128 conversions of a full-scale sine at 49.2 MHz (63 cycles), and INL and DNL from the model's slow ramp against the line through its first and last transitions.
 
