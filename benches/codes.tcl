@@ -11,29 +11,20 @@ set input_error 0.05            ;# sine input, largest residual and amplitude er
 source [file join [file dirname [file dirname [file normalize [info script]]]] model enob.tcl]
 set sine_deck [file join [file dirname [file normalize [info script]]] sine.sp]
 
-proc fail {message} {
-    puts stderr "codes.tcl: $message"
-    exit 1
-}
-
 # TABLE
 
-proc read_table {path {extra {}}} {
-    if {[catch {read_text $path} text]} {
-        fail $text
-    }
-    set lines [split [string trim $text] \n]
+proc read_table {path columns} {
+    set lines [split [string trim [read_text $path]] \n]
     if {[lindex $lines 0] eq ""} {
-        fail "$path is empty"
+        error "$path is empty"
     }
 
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     set indices {}
-    set columns [concat $::columns $extra]
     foreach column $columns {
         set index [lsearch -exact $names $column]
         if {$index < 0} {
-            fail "$path has no column $column"
+            error "$path has no column $column"
         }
         lappend indices $index
     }
@@ -47,19 +38,19 @@ proc read_table {path {extra {}}} {
             continue
         }
         if {[llength $fields] != [llength $names]} {
-            fail "$path line $number has [llength $fields] fields, not [llength $names]"
+            error "$path line $number has [llength $fields] fields, not [llength $names]"
         }
         foreach column $columns index $indices {
             set field [lindex $fields $index]
             # Convert with scan, since expr would read a leading zero as octal.
             if {![regexp $::number_pattern $field] || [scan $field %g value] != 1} {
-                fail "$path line $number: $column is not a number: $field"
+                error "$path line $number: $column is not a number: $field"
             }
             dict lappend table $column $value
         }
     }
     if {[dict size $table] == 0} {
-        fail "$path has no data"
+        error "$path has no data"
     }
     return $table
 }
@@ -108,7 +99,7 @@ proc at {table column edge} {
 proc conversions {table} {
     set edges [falling_edges $table]
     if {[llength $edges] < 2} {
-        fail "[llength $edges] falling clock edges, no conversion"
+        error "[llength $edges] falling clock edges, no conversion"
     }
     set result {}
     foreach edge [lrange $edges 0 end-1] next [lrange $edges 1 end] {
@@ -126,7 +117,7 @@ proc thresholds {table} {
     set low [mean [dict get $table v(vrn)]]
     set lsb [expr {([mean [dict get $table v(vrp)]] - $low) / 8.0}]
     if {$lsb <= 0} {
-        fail "v(vrp) is not above v(vrn)"
+        error "v(vrp) is not above v(vrn)"
     }
     set result {}
     for {set k 1} {$k <= 7} {incr k} {
@@ -164,7 +155,7 @@ proc wrong {thresholds conversion} {
 proc right {thresholds conversion} {
     lassign $conversion input code time
     if {![judged $thresholds $input]} {
-        fail "the conversion at [format %.3f [expr {$time * 1e9}]] ns has vin [format %.4f $input] V,\
+        error "the conversion at [format %.3f [expr {$time * 1e9}]] ns has vin [format %.4f $input] V,\
                 too near a threshold to judge"
     }
     expr {![wrong $thresholds $conversion]}
@@ -183,7 +174,7 @@ proc step {table} {
         }
     }
     if {$judged == 0} {
-        fail "no conversion far enough from a threshold to judge"
+        error "no conversion far enough from a threshold to judge"
     }
     return [list judged $judged errors $errors]
 }
@@ -213,7 +204,7 @@ proc decision {table} {
         set previous $input
     }
     if {$judged == 0} {
-        fail "no move far enough from a threshold to judge"
+        error "no move far enough from a threshold to judge"
     }
     return [list judged $judged errors $errors(up) errors_down $errors(down)]
 }
@@ -238,7 +229,7 @@ proc transfer {table} {
             }
         }
         if {[llength $inputs] == 0} {
-            fail "no conversion within [expr {$::window * 1e3}] mV of tap $k"
+            error "no conversion within [expr {$::window * 1e3}] mV of tap $k"
         }
 
         # A transition outside the window is reported at the window edge.
@@ -304,7 +295,7 @@ proc margin {table} {
     }
     foreach direction {up down} {
         if {$least($direction) eq ""} {
-            fail "no $direction step moved a t before a falling edge of GATE"
+            error "no $direction step moved a t before a falling edge of GATE"
         }
         lappend figures margin_${direction}_ns [format %.3f $least($direction)]
     }
@@ -359,10 +350,10 @@ proc overrange {table} {
         set outside 0
     }
     if {$below == 0 || $above == 0} {
-        fail "$below conversions below vrn and $above above vrp, and the sequence needs both"
+        error "$below conversions below vrn and $above above vrp, and the sequence needs both"
     }
     if {$returns == 0} {
-        fail "no conversion came back in range"
+        error "no conversion came back in range"
     }
     list returns $returns return_errors $return_errors recovery_cycles $recovery \
             beyond_errors $beyond_errors
@@ -373,31 +364,19 @@ proc overrange {table} {
 # first right one after it rises is stale unless it is 7. The wake-up time runs from en rising to
 # the falling clock edge that starts the last run of right conversions, which lasts to the end.
 
-# The times at which en falls and rises.
-proc enable_edges {table} {
-    set falls [edges $table v(en) fall]
-    set rises [edges $table v(en) rise]
-    if {[llength $falls] != 1 || [llength $rises] != 1} {
-        fail "en falls [llength $falls] times and rises [llength $rises] times, not once each"
-    }
-    set off [at $table time [lindex $falls 0]]
-    set on [at $table time [lindex $rises 0]]
+# Conversions are {time code right}. Every code from the first conversion after en falls to the
+# first right one after en rises is stale unless it is 7. Returns the conversions in power-down,
+# the stale codes and the time of the conversion that starts the last run of right ones.
+proc woken {conversions off on} {
     if {$on <= $off} {
-        fail "en rises before it falls"
+        error "en rises before it falls"
     }
-    list $off $on
-}
-
-proc powerdown {table} {
-    lassign [thresholds $table] lsb thresholds
-    lassign [enable_edges $table] off on
-
     set asleep 0
     set stale 0
     set awake {}
     set woken 0
-    foreach conversion [conversions $table] {
-        lassign $conversion input code time
+    foreach conversion $conversions {
+        lassign $conversion time code right
         if {$time <= $off} {
             continue
         }
@@ -406,7 +385,6 @@ proc powerdown {table} {
             incr stale [expr {$code != 7}]
             continue
         }
-        set right [right $thresholds $conversion]
         if {!$woken} {
             if {$right} {
                 set woken 1
@@ -417,16 +395,16 @@ proc powerdown {table} {
         lappend awake [list $time $right]
     }
     if {$asleep == 0} {
-        fail "no conversion while en is low"
+        error "no conversion while en is low"
     }
     if {[llength $awake] == 0} {
-        fail "no conversion after en rises"
+        error "no conversion after en rises"
     }
     if {!$woken} {
-        fail "none of the [llength $awake] conversions after en rises is right"
+        error "none of the [llength $awake] conversions after en rises is right"
     }
     if {![lindex $awake end 1]} {
-        fail "the last conversion after en rises is wrong"
+        error "the last conversion after en rises is wrong"
     }
 
     set start {}
@@ -437,6 +415,35 @@ proc powerdown {table} {
         }
         set start $time
     }
+    list $asleep $stale $start
+}
+
+# The times at which en falls and rises.
+proc enable_edges {table} {
+    set falls [edges $table v(en) fall]
+    set rises [edges $table v(en) rise]
+    if {[llength $falls] != 1 || [llength $rises] != 1} {
+        error "en falls [llength $falls] times and rises [llength $rises] times, not once each"
+    }
+    set off [at $table time [lindex $falls 0]]
+    set on [at $table time [lindex $rises 0]]
+    if {$on <= $off} {
+        error "en rises before it falls"
+    }
+    list $off $on
+}
+
+proc powerdown {table} {
+    lassign [thresholds $table] lsb thresholds
+    lassign [enable_edges $table] off on
+
+    set conversions {}
+    foreach conversion [conversions $table] {
+        lassign $conversion input code time
+        set right [expr {$time > $on ? [right $thresholds $conversion] : 0}]
+        lappend conversions [list $time $code $right]
+    }
+    lassign [woken $conversions $off $on] asleep stale start
     set wake [expr {($start - $on) * 1e9}]
     list pd_conversions $asleep stale_codes $stale wake_ns [format %.3f $wake]
 }
@@ -446,14 +453,12 @@ proc powerdown {table} {
 # so that the deck and this reader cannot differ.
 
 proc sine_shape {} {
-    if {[catch {read_text $::sine_deck} text]} {
-        fail $text
-    }
+    set text [read_text $::sine_deck]
     set shape {}
     foreach name {sine_cycles sine_record sine_settle} {
         if {![regexp -line "^\\.param\\s.*\\m$name=(\\S+)" $text -> value]
                 || ![string is integer -strict $value] || $value < 0} {
-            fail "$::sine_deck gives no whole $name"
+            error "$::sine_deck gives no whole $name"
         }
         lappend shape [scan $value %d]
     }
@@ -468,7 +473,7 @@ proc sine {table} {
     set conversions [conversions $table]
     set needed [expr {$settle + $record}]
     if {[llength $conversions] < $needed} {
-        fail "[llength $conversions] conversions, fewer than $settle to settle and $record to record"
+        error "[llength $conversions] conversions, fewer than $settle to settle and $record to record"
     }
     set inputs {}
     set codes {}
@@ -479,21 +484,21 @@ proc sine {table} {
 
     set swing [expr {([mean [dict get $table v(vrp)]] - [mean [dict get $table v(vrn)]]) / 2.0}]
     if {$swing <= 0} {
-        fail "v(vrp) is not above v(vrn)"
+        error "v(vrp) is not above v(vrn)"
     }
     if {[catch {enob::fit $inputs $cycles} fitted]} {
-        fail "vin: $fitted"
+        error "vin: $fitted"
     }
     set residual [expr {[dict get $fitted residual_rms] / $swing}]
     set amplitude [expr {[dict get $fitted amplitude] / $swing - 1.0}]
     if {$residual > $::input_error || abs($amplitude) > $::input_error} {
-        fail "vin is not a full-scale sine of $cycles cycles in $record conversions: amplitude\
+        error "vin is not a full-scale sine of $cycles cycles in $record conversions: amplitude\
                 [format %+.1f [expr {100 * $amplitude}]] % of the swing, residual\
                 [format %.1f [expr {100 * $residual}]] %"
     }
 
     if {[catch {list [enob::sinad_db $codes $cycles] [enob::bits $codes $cycles]} result]} {
-        fail "codes: $result"
+        error "codes: $result"
     }
     lassign $result sinad bits
     list conversions $record sinad_db [format %.3f $sinad] enob_bits [format %.3f $bits]
@@ -503,6 +508,11 @@ proc sine {table} {
 # Sourced for its procs, the file ends here.
 if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
     return
+}
+
+proc fail {message} {
+    puts stderr "codes.tcl: $message"
+    exit 1
 }
 
 set modes {conversion step transfer decision margin overrange powerdown sine}
@@ -515,6 +525,9 @@ switch $mode {
     powerdown {set extra {v(en)}}
     default {set extra {}}
 }
-foreach {name value} [$mode [read_table $path $extra]] {
+if {[catch {$mode [read_table $path [concat $columns $extra]]} figures]} {
+    fail $figures
+}
+foreach {name value} $figures {
     puts "$name = $value"
 }

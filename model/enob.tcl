@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts figures.tcl]
+
 namespace eval enob {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable least 64               ;# samples in a record
@@ -138,9 +140,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     lassign $argv cycles path
     if {[catch {
-        set channel [open $path r]
-        set samples [regexp -all -inline {\S+} [read $channel]]
-        close $channel
+        set samples [regexp -all -inline {\S+} [read_text $path]]
         set sinad [enob::sinad_db $samples $cycles]
     } message]} {
         puts stderr "enob.tcl: $message"

@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches codes.tcl]
+
 namespace eval thresholds {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable flicker 0.002          ;# V, a code may drop back one step this close above its rise
-    variable table_columns {v(clk) v(vin) v(vdd) v(r2) v(r1) v(r0)}
+    variable table_columns {time v(clk) v(vin) v(vdd) v(r2) v(r1) v(r0)}
 }
 
 # NUMBERS
@@ -18,12 +20,7 @@ proc thresholds::value {field where} {
 }
 
 proc thresholds::read_lines {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     if {[string trim $text] eq ""} {
         error "$path is empty"
     }
@@ -58,61 +55,9 @@ proc thresholds::read_samples {path} {
 
 proc thresholds::table_samples {path} {
     variable table_columns
-    set lines [read_lines $path]
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set indices {}
-    foreach column $table_columns {
-        set index [lsearch -exact $names $column]
-        if {$index < 0} {
-            error "$path has no column $column"
-        }
-        lappend indices $index
+    lmap conversion [conversions [read_table $path $table_columns]] {
+        lrange $conversion 0 1
     }
-
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} {
-            error "$path line $number has [llength $fields] fields, not [llength $names]"
-        }
-        set row {}
-        foreach index $indices {
-            lappend row [value [lindex $fields $index] "$path line $number"]
-        }
-        lappend rows $row
-    }
-
-    set edges {}
-    set previous {}
-    foreach row $rows {
-        lassign $row clock vin supply
-        set level [expr {$clock - $supply / 2.0}]
-        if {$previous ne "" && [lindex $previous 0] >= 0 && $level < 0} {
-            set share [expr {[lindex $previous 0] / ([lindex $previous 0] - $level)}]
-            set edge {}
-            foreach before [lindex $previous 1] after $row {
-                lappend edge [expr {$before + $share * ($after - $before)}]
-            }
-            lappend edges $edge
-        }
-        set previous [list $level $row]
-    }
-    if {[llength $edges] < 2} {
-        error "$path has [llength $edges] falling clock edges, no conversion"
-    }
-
-    set samples {}
-    foreach edge [lrange $edges 0 end-1] next [lrange $edges 1 end] {
-        lassign $next clock vin supply r2 r1 r0
-        set code 0
-        foreach bit [list $r2 $r1 $r0] {
-            set code [expr {2 * $code + ($bit > $supply / 2.0)}]
-        }
-        lappend samples [list [lindex $edge 1] $code]
-    }
-    return $samples
 }
 
 # TRANSITIONS

@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts figures.tcl]
+
 namespace eval verilate {
     variable sources {model/notfa_core_model.sv rtl/notfa_logic.sv model/notfa_model.sv model/notfa_model_tb.sv}
 }
@@ -50,10 +52,7 @@ proc verilate::run {binary log count args} {
     if {[catch {exec $binary {*}$args > $log 2>@1}]} {
         error "the model failed, see $log"
     }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {[catch {conversions $text $count} message]} {
+    if {[catch {conversions [read_text $log] $count} message]} {
         error "$message (see $log)"
     }
     return $message

@@ -3,12 +3,6 @@ set corners {tt ss_cold ss_hot ff_hot}
 source [file join [file dirname [info script]] figures.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches codes.tcl]
 
-# codes.tcl exits on a bad table, which suits a bench's post script. Here the error goes to the
-# caller, which names the run.
-proc fail {message} {
-    error $message
-}
-
 # SIGMAS
 # The sigma rows of values.csv read: offset_sigma_K,"CORNER, sigma of 30 samples",VALUE,mV,NETLIST
 proc read_sigmas {path corners} {
@@ -81,7 +75,7 @@ proc tables {spec folder corners} {
 # One row a conversion of the power-down bench: its time at the falling clock edge in us, the
 # registered code, the code that vin should give, and en (0 from en falling to en rising).
 proc wake_codes {path} {
-    set table [read_table $path {v(en)}]
+    set table [read_table $path [concat $::columns v(en)]]
     lassign [thresholds $table] lsb thresholds
     lassign [enable_edges $table] off on
     set rows {}

@@ -100,6 +100,6 @@ test powerdown-5 {no right code after en rises fails} -body {
 
 test powerdown-6 {en rising before it falls fails} -body {
     wake::powerdown [run {5 5} {1 1}] 350 48
-} -returnCodes error -result {en rises at 48 ns, not after it falls at 350 ns}
+} -returnCodes error -result {en rises before it falls}
 
 cleanupTests
