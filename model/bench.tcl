@@ -266,27 +266,11 @@ foreach sample [lrange $sine $sine_settle end] {
 
 # POWER-DOWN
 # The input moves from one code centre to another while en is low, so that comparators must
-# change state across the power-down. Conversion j takes the falling clock edge at
-# clock_fall + j clock_period.
-proc centre {code} {
-    global vrp vrn
-    expr {$vrn + ($code + 0.5) * ($vrp - $vrn) / 8.0}
-}
-
+# change state across the power-down.
 lassign $powerdown_codes before after
-set levels {}
-for {set j 0} {$j < $powerdown_count} {incr j} {
-    lappend levels [format %.7f [centre [expr {$j < $powerdown_move ? $before : $after}]]]
-}
-write_file powerdown_levels.txt [join $levels \n]\n
+write_file powerdown_levels.txt [join [wake::levels $vrp $vrn $before $after $powerdown_move $powerdown_count] \n]\n
 set samples [convert powerdown $powerdown_count +levels=powerdown_levels.txt +powerdown=[join $powerdown ,]]
-set conversions {}
-set j 0
-foreach sample $samples {
-    set right [expr {[lindex $sample 1] == ($j < $powerdown_move ? $before : $after)}]
-    lappend conversions [list [expr {$clock_fall + $j * $clock_period}] [lindex $sample 1] $right]
-    incr j
-}
+set conversions [wake::conversions $samples $before $after $powerdown_move $clock_fall $clock_period]
 if {[catch {wake::powerdown $conversions {*}$powerdown} woken]} {
     fail "model power-down: $woken"
 }

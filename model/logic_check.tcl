@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model verilate.tcl]
 source [file join $root benches codes.tcl]
+source [file join $root model wake.tcl]
 
 set params [file join $root model params_tt.txt]
 set vrp 0.9
@@ -10,6 +11,11 @@ set vrn 0.3
 set seed 20
 set random_count 200
 set clearance 0.1                   ;# LSB, random levels keep this far from every transition
+set powerdown {48 350}              ;# ns, en low
+set powerdown_codes {5 2}           ;# code centres before and after the move in power-down
+set powerdown_move 10               ;# conversion at which the input moves
+set powerdown_count 80
+set clock_fall 6.05                 ;# ns, first falling edge of the testbench's clock
 
 proc fail {message} {
     puts stderr "logic_check.tcl: $message"
@@ -149,6 +155,30 @@ proc failures {conversions levels} {
     return $result
 }
 
+# POWER-DOWN
+# Conversions are {time code right}. The latches must pass code 7 from en falling to the model's
+# first right code after en rises, and every code from there on must be right.
+proc powerdown_failures {conversions off on} {
+    if {[catch {woken $conversions $off $on} result]} {
+        return [list "failure: power-down: $result"]
+    }
+    set found {}
+    set woken 0
+    foreach conversion $conversions {
+        lassign $conversion time code right
+        if {$time <= $off} {
+            continue
+        }
+        set woken [expr {$woken || ($time > $on && $right)}]
+        if {!$woken && $code != 7} {
+            lappend found "failure: power-down: conversion at $time ns gave code $code, not 7"
+        } elseif {$woken && !$right} {
+            lappend found "failure: power-down: conversion at $time ns gave code $code after the first right code"
+        }
+    }
+    return $found
+}
+
 proc checks {conversions} {
     set count 0
     foreach conversion $conversions {
@@ -192,9 +222,23 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {failures $conversions $levels} found]} {
         fail $found
     }
+    lassign $powerdown_codes before after
+    set path [file join $folder powerdown_levels.txt]
+    set channel [open $path w]
+    puts $channel [join [wake::levels $vrp $vrn $before $after $powerdown_move $powerdown_count] \n]
+    close $channel
+    if {[catch {
+        set samples [verilate::run $model [file join $folder powerdown.log] $powerdown_count \
+                +params=$params +vrp=$vrp +vrn=$vrn +levels=$path +powerdown=[join $powerdown ,]]
+    } message]} {
+        fail $message
+    }
+    set asleep [wake::conversions $samples $before $after $powerdown_move $clock_fall 10.0]
+    lappend found {*}[powerdown_failures $asleep {*}$powerdown]
+
     foreach line $found {
         puts $line
     }
-    puts "checks = [checks $conversions]"
+    puts "checks = [expr {[checks $conversions] + $powerdown_count}]"
     puts "failures = [llength $found]"
 }

@@ -57,3 +57,26 @@ proc wake::powerdown {conversions off on} {
     lassign [woken $conversions $off $on] asleep stale start
     dict create stale $stale wake_ns [expr {$start - $on}]
 }
+
+# Levels at the centre of code before, then of code after from conversion move on.
+proc wake::levels {vrp vrn before after move count} {
+    set levels {}
+    for {set j 0} {$j < $count} {incr j} {
+        set code [expr {$j < $move ? $before : $after}]
+        lappend levels [format %.7f [expr {$vrn + ($code + 0.5) * ($vrp - $vrn) / 8.0}]]
+    }
+    return $levels
+}
+
+# The model's samples {vin code} of those levels as {time code right}, conversion j taken at the
+# falling clock edge fall + j period.
+proc wake::conversions {samples before after move fall period} {
+    set result {}
+    set j 0
+    foreach sample $samples {
+        set right [expr {[lindex $sample 1] == ($j < $move ? $before : $after)}]
+        lappend result [list [expr {$fall + $j * $period}] [lindex $sample 1] $right]
+        incr j
+    }
+    return $result
+}

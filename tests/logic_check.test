@@ -173,5 +173,46 @@ test checks-1 {two reads a conversion with hold reads, one without} -body {
     list [checks {{0.3375 0 0} {0.4875 2 2}}] [checks {{0.3375 0} {0.4875 2}}]
 } -result {4 2}
 
+# POWER-DOWN
+# Conversions {time code right} 10 ns apart from 6 ns, en low from 48 to 350 ns, so conversions 5
+# to 34 are in power-down. The input moves from code 5 to code 2 at conversion 10.
+proc asleep {codes} {
+    set conversions {}
+    set j 0
+    foreach code $codes {
+        set expected [expr {$j < 10 ? 5 : 2}]
+        lappend conversions [list [expr {6 + 10 * $j}] $code [expr {$code == $expected}]]
+        incr j
+    }
+    return $conversions
+}
+
+set awake_codes [concat {5 5 5 5 5} [lrepeat 30 7] {7 7 2 2 2}]
+
+test powerdown-1 {code 7 from en falling to the first right code gives no failure} -body {
+    powerdown_failures [asleep $awake_codes] 48 350
+} -result {}
+
+test powerdown-2 {a stale code in power-down is caught even where it matches the input} -body {
+    powerdown_failures [asleep [lreplace $awake_codes 12 12 2]] 48 350
+} -result {{failure: power-down: conversion at 126 ns gave code 2, not 7}}
+
+test powerdown-3 {a code other than 7 before the first right one after en rises is caught} -body {
+    powerdown_failures [asleep [lreplace $awake_codes 35 35 4]] 48 350
+} -result {{failure: power-down: conversion at 356 ns gave code 4, not 7}}
+
+test powerdown-4 {a wrong code after the first right one is caught} -body {
+    powerdown_failures [asleep [concat [lrange $awake_codes 0 end-1] 3 2]] 48 350
+} -result {{failure: power-down: conversion at 396 ns gave code 3 after the first right code}}
+
+test powerdown-5 {no right code after en rises is one failure} -body {
+    powerdown_failures [asleep [concat {5 5 5 5 5} [lrepeat 35 7]]] 48 350
+} -result {{failure: power-down: none of the 5 conversions after en rises is right}}
+
+test powerdown-6 {levels at code centres with the move, and their conversions} -body {
+    set levels [wake::levels 0.9 0.3 5 2 2 4]
+    list $levels [wake::conversions {{0.7125 5} {0.7125 7} {0.4875 7} {0.4875 2}} 5 2 2 6.05 10.0]
+} -result {{0.7125000 0.7125000 0.4875000 0.4875000} {{6.05 5 1} {16.05 7 0} {26.05 7 0} {36.05 2 1}}}
+
 file delete -force $folder
 cleanupTests
