@@ -4,7 +4,6 @@ Design review
 The plan was reviewed before design work from the requirements and the plan alone, by working concrete cases through it by hand at the worst corners (headroom, range, speed, power and CPU time) against the kit's model cards, mismatch coefficients and standard-cell Liberty.
 The first transistor-level cut was then read against the plan and its benches were run at tt and at two supply crossings, together with trial variants of the comparator and squarer.
 Findings R1 to R7 and S1 come from the plan, F1 to F6 from the first cut, G1 to G6 from the drawn core with extra runs on its extracted netlist (a short step over mismatch, inputs beyond the range, a sine through the transistors and the model), and P1 to P4 from the plan of the core revision with short schematic runs of copies.
-G3 and G4 concern the model and the logic bench and are not in this table yet.
 Each finding is kept with the case that shows it, how severe it is, what was done, and the bench or run that covers it.
 The benches in the last column run in ``signoff run signoff/notfa.toml``, on the extracted core once it is drawn.
 
@@ -97,6 +96,16 @@ The benches in the last column run in ``signoff run signoff/notfa.toml``, on the
      - Erodes the function at start-up and after a short
      - The faster comparator of the revision. The overrange bench reads every first conversion back in range right at every corner, from 0 V and from 1.2 V to each code centre.
      - Project rows overrange and beyond_range (``overrange`` at every corner).
+   * - G3
+     - The same full-scale sine near Nyquist through the model and the extracted transistors gave an ENOB 0.08, 0.15 and 0.27 bits lower in the model at tt, ss_cold and ff_hot. The model's delays came from steps that start half an LSB from the threshold, while a fast input leaves the comparator at its far rest and keeps driving it well past the threshold.
+     - Erodes the model's use in the chip's simulations
+     - model/delays.sp times every comparator's moves from half an LSB, from one LSB and from the far end of the range, where the far-end move is a ramp at the steepest slope of a full-scale sine in band, at 5 to 150 mV of overdrive, to the output of the buf_1 that the latch takes. The model reads a delay at the largest overdrive since the crossing and at the farthest the input went on the other side since the comparator last switched. On the sine the model now lies within 0.06 bit of the extracted transistors at every corner (``make sine`` on commit aac18fb).
+     - ``make sine``, with its table per corner in the datasheet; rows model_thresholds and model_enob (``model`` at every corner).
+   * - G4
+     - The logic bench moved the model's input only at the rising edge, so a latch transparent while clk is low read the same codes and passed.
+     - Erodes the logic check
+     - The input also moves to another code centre just after the falling edge, and the code is read again just before the next rising edge. The logic bench also runs a power-down with the input moved while en is low. tests/faults/latch_phase.patch puts the latches on the wrong phase, and the logic bench on a copy with it applied counted 269 failures (README).
+     - Row logic_bench (``logic``), and the latch_phase fault of signoff/notfa.toml, which ``signoff run`` applies to a copy in every CI run.
    * - G5
      - The third late-move attempt said that 350 uA of tails could not be taken under the power row, while the signed-off design draws 350 uA at 0.728 mW. R4 above said that the squarer's stack copies the load's density and length, which the netlist does not.
      - Erodes trust in the notes

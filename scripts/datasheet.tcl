@@ -136,7 +136,7 @@ proc plot_script {folder output label corners} {
 
     append script [string map {460 600} $common] "set output '[file join $output powerdown.png]'\n"
     append script "set multiplot layout 2,2 title [title {Codes through power-down and wake-up} $label]\n"
-    append script "set xlabel 'time (us)'\nset ylabel 'code'\nset xrange \[0:*\]\nset yrange \[-0.5:8.5\]\nset key top right\n"
+    append script "set xlabel 'time (us)'\nset ylabel 'code'\nset xrange \[0:*\]\nset xtics 0.5\nset yrange \[-0.5:8.5\]\nset key inside left bottom horizontal samplen 2\n"
     foreach corner $corners style $styles {
         set data [file join $folder powerdown_$corner.dat]
         append script "set title '$corner'\n"

@@ -116,7 +116,7 @@ Every row of signoff/notfa.toml simulates the extracted core.
 
 ## Results
 
-The figures below come from the extracted core (Magic, capacitance only) with the kit cells as schematics, in the run `signoff run signoff/notfa.toml` that `make test` made on a clean clone of commit 559732d at the corners tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C).
+The figures below come from the extracted core (Magic, capacitance only) with the kit cells as schematics, in the run `signoff run signoff/notfa.toml` that `make test` made on a clean clone of commit 72e3f09 at the corners tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C).
 signoff labels these rows "on the schematic" because the kit cells stay schematics; its netlist folder holds the extracted notfa_core that every row simulated.
 Worst means the worst over those corners. The sigma rows use 30 fixed-seed mismatch samples at each corner, and step_mismatch 16.
 
@@ -140,7 +140,7 @@ Worst means the worst over those corners. The sigma rows use 30 fixed-seed misma
 | Codes at 0 V and 1.2 V (beyond_range) | 0 codes | 0 | all | met |
 | Core alone: DRC, LVS, LEF, extraction, nominal offset (signoff/notfa_core.toml) | 3 mV | 2.22 mV | ss_cold | SIGNOFF PASS |
 | Model transitions against the transistors' (model_thresholds) | 4 mV | 0.99 mV | ss_hot | met |
-| Model ENOB, sine near Nyquist, stretch (model_enob) | 2.8 bits at least | 2.69 bits | ss_cold | missed, gates nothing |
+| Model ENOB, sine near Nyquist, stretch (model_enob) | 2.8 bits at least | 2.81 bits | ss_cold | met, gates nothing |
 | Logic bench around the model (logic_bench) | 0 checks | 0 | RTL | met |
 | Unknown outputs after the first clock, Icarus (logic_reset) | 0 outputs | 0 | RTL | met |
 | Routed logic, worst setup and hold slack, 5 % derate (flow_setup, flow_hold) | 0 ns at least | 0.74 and 0.39 ns | fast | met |
@@ -150,7 +150,7 @@ The drawn core is 6865 um2, and Magic extracts 835 fF of wiring in all, 8.0 to 1
 `make antenna` found no violation of the kit's antenna rules in the drawn core (Magic's antennacheck on commit 2dbad8f, the layout of this run).
 The largest nominal offset is 0.83, 2.22, 1.73 and 1.14 mV at tt, ss_cold, ss_hot and ff_hot, and V_M sits 8 to 13 mV below V_o0 at tt, 35 to 40 mV below at ss_cold, 20 to 25 mV below at ss_hot and 10 to 15 mV above at ff_hot.
 The model rows compare the real-number model with the extracted core at the same corner, the logic rows come from the RTL, and the flow rows from the routed logic on sky130hd.
-The whole CI run took 26.0 minutes on 8 cores, within the 30 that CI aims at.
+The whole CI run took 18.5 minutes on 8 cores, within the 30 that CI aims at.
 The datasheet, doc/datasheet.md, gives every row with its corner and source, the timing of the outputs and the model's figures per corner.
 
 The short step bench (benches/step_short.sp) also prints the least time from the last t to cross vdd/2 to GATE falling, over the upward and over the downward steps.
@@ -169,10 +169,11 @@ The overrange bench reads code 0 at 0 V and code 7 at 1.2 V, and every first con
 
 In power-down the current from vdd is 0.029 to 0.070 uA with clk and the bias sink stopped, 6.7 to 8.5 uA with clk running and the sink stopped, and 10.1 to 10.2 uA with the sink running and clk stopped, which is the sink's own current through xmpd.
 The wake-up times are 208, 228, 188 and 178 ns at tt, ss_cold, ss_hot and ff_hot.
+The model, with its wake-up from a block simulation of the extracted core out of power-down, reads its first right code 206, 236, 186 and 176 ns after en rises at the same corners (model bench, same run).
 
 The late move is out of reach within this architecture (doc/late_move.md).
 The revision brought decide_ns from 7.44 to 5.39 ns at tt and from 9.77 to 6.95 ns at ss_cold, and ff_hot now misses only tap 4 upward.
-`make overdrive` ran the decision bench on the extracted core of commit 8749b26 (the revised core before its wake-up timer, which does not act while en is high) at each corner and overdrive, and recorded the least overdrive at which that overdrive and every larger one of the sweep were latched right 4 ns before the falling edge:
+`make overdrive` ran the decision bench on the extracted core of commit b5d7d2a at each corner and overdrive, and recorded the least overdrive at which that overdrive and every larger one of the sweep were latched right 4 ns before the falling edge:
 
 | Corner | Least overdrive upward | Least overdrive downward |
 |---|---|---|
@@ -194,20 +195,20 @@ The short step ran 23 mV beyond the end taps at the supply crossings and at the 
 
 Every row but the late move holds at the crossings. The headroom bench's least drops there are 330 mV of V_SD on MV (ff_hot at 1.71 V with high resistors), 138 mV on MT (ss_cold with low resistors), and 204 mV of o's high rest above V_M (ff_hot at 1.71 V).
 
-`make sine` converted a full-scale sine of 63 cycles in 128 conversions (49.2 MHz at 100 MS/s), after 8 settling conversions, on the transistors (benches/sine.sp on the extracted core) and on the model (the model bench), at each corner on commit 3d2db61.
+`make sine` converted a full-scale sine of 63 cycles in 128 conversions (49.2 MHz at 100 MS/s), after 8 settling conversions, on the transistors (benches/sine.sp on the extracted core) and on the model (the model bench), at each corner on commit aac18fb.
 Both take the same input, swinging between the reference pins as the operating point gives them, and both ENOBs come from the sine fit of model/enob.tcl.
 One transistor run took 163 s of CPU at tt.
 
 | Corner | Transistor ENOB (bits) | Model ENOB (bits) | Model minus transistors (bits) |
 |---|---|---|---|
-| tt | 2.960 | 2.881 | -0.079 |
-| ss_cold | 2.752 | 2.689 | -0.063 |
-| ss_hot | 2.938 | 2.843 | -0.095 |
-| ff_hot | 2.927 | 2.816 | -0.111 |
+| tt | 2.960 | 2.910 | -0.050 |
+| ss_cold | 2.752 | 2.812 | +0.060 |
+| ss_hot | 2.938 | 2.966 | +0.028 |
+| ff_hot | 2.927 | 2.922 | -0.005 |
 
 An ideal 3-bit converter gives 2.962 bits on this record.
-The model reads 0.06 to 0.11 bits below the transistors at every corner.
-At ss_cold the transistors too fall short of the 2.8 bits of the model_enob stretch row, which judges the model alone.
+The model lies within 0.06 bit of the transistors at every corner, where before it took its delays from three starts it read 0.06 to 0.11 bits below them.
+At ss_cold the transistors give 2.75 bits, below the 2.8 bits that the model_enob row asks of the model.
 
 The list of open items is signoff/pending, which `make test` prints.
 
@@ -229,9 +230,13 @@ Each fault below is a patch with a deliberate bug that signoff applies to a copy
 | tests/faults/latch_phase.patch | The latches are transparent while clk is low and hold from its rising edge | logic_bench |
 | tests/faults/tap_strap.patch | tap2 takes the met3 track of tap3 | lvs of signoff/notfa_core.toml |
 
+The bench also runs the model through a power-down, en low from 48 to 350 ns with the input moved from code 5 to code 2 while en is low, and every code from en falling to the first right code must be 7 and every code after it right.
+That adds 80 checks, so the bench makes 966.
+
 A latch open on the wrong phase reads the right code after the falling edge, so only the second read catches it.
 `signoff sim signoff/notfa.toml logic` on a copy of commit 629b6a5 with latch_phase.patch applied counted 269 failures in 886 checks, every one on a read before the rising edge, and the same command on the unpatched commit counted none.
 The patched logic bench took 13 s inside `signoff run --only faults`, so latch_phase runs with the other faults.
+In the sign-off run of commit 72e3f09 each patch was applied to a copy, and the row or check that it names failed every time.
 
 ## Running it
 

@@ -123,3 +123,15 @@ Figures are from the schematic unless an entry says the extracted core. They com
 - Seen: in the sign-off run of commit 8749b26 on the extracted core, the power-down bench read 7, then 6 for one cycle, then the right code 2 after en rose at tt (stale_codes 1). The other three corners went from 7 straight to 2.
 - Cause: with the squarers enabled by en itself, each comparator releases its t as soon as its own o crosses V_M. The tails come up together as vb falls, but each o charges at the rate of its own tail, so comparator 7 (70 uA) crossed before comparators 3 to 6, and a falling edge of clk landed between them. Any clock phase can meet such a window, so the corners that passed did so by chance.
 - Fix: a wake-up timer in the core. A copy of the bias at a twentieth of MB's W/L charges a small gate capacitor once the tails are on, and two inverters turn it into en_squarer, which drives the squarers' second input. On the schematic en_squarer rises 40 to 55 ns after the last o has crossed V_M, every t is released within 0.1 ns of the others, stale_codes is 0 and wake_ns 158 to 208 ns at the four corners, and the power-down current at ff_hot is 0.051 uA (`signoff sim signoff/notfa.toml powerdown --corner CORNER --schematic` and a copy of that deck with the internal nodes saved). A first buffer of 0.15 um devices took the power-down current at ff_hot to 0.30 uA through its leakage, so the buffer devices are 0.5 um long.
+
+## Far-end steps made the model slower than the transistors on a sine
+
+- Seen: with delays from steps at 100 ps edges that start at the far end of the range, the model gave 2.736 bits at tt on the sine near Nyquist, 0.22 bit below the extracted transistors (a transistor sine deck at one corner at a time, before `make sine` existed).
+- Cause: a step from the far end drives the comparator with its whole overdrive at once from its deepest rest, while on the sine the input reaches the far end slowly and crosses the threshold at its steepest, so the comparator starts nearer and is driven harder as it goes.
+- Fix: the far-end move in model/delays.sp is a ramp at the steepest slope of a full-scale sine in band, and the table runs to 150 mV of overdrive, since a fast input keeps going well past 60 mV.
+
+## Delays to t left the model fast at ss_cold
+
+- Seen: with every delay measured to t, the model read 0.110 bit above the transistors at ss_cold on the same sine.
+- Cause: the converter's latch takes t through a buf_1, whose delay is longest at ss_cold, and the model's latches are the RTL's, with no delay of their own.
+- Fix: every delay runs to the output of the buf_1 after t. The model then lies within 0.06 bit of the transistors at every corner (`make sine` on commit aac18fb).
