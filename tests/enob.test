@@ -73,6 +73,10 @@ test bad-1 {a record of 63 samples is too short} -body {
     enob::bits [lrange [quantized [sine 4.0 4.0]] 0 62] 31
 } -returnCodes error -result {63 samples, fewer than 64}
 
+test bad-swapped {the cycles given where the record belongs fail} -body {
+    enob::bits 63 [quantized [sine 4.0 4.0]]
+} -returnCodes error -result {1 samples, fewer than 64}
+
 test bad-2 {a garbled sample fails} -body {
     enob::bits [case_samples enob_garbled.txt] 31
 } -returnCodes error -result {not a number: 3,5}
