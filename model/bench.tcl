@@ -15,13 +15,7 @@ set sine_record 128
 set sine_settle 8                   ;# conversions dropped before the record
 set overdrive_points 5              ;# of model/delays.sp
 set start_points 3
-set clock_fall 6.05                 ;# ns, first falling edge of the testbench's clock
-set clock_period 10.0               ;# ns
 set wake_code 0                     ;# input of model/wake.sp, at the centre of this code
-set powerdown {48 350}              ;# ns, en low in the model's power-down run
-set powerdown_codes {5 2}           ;# code centres before and after the move in power-down
-set powerdown_move 10               ;# conversion at which the input moves
-set powerdown_count 80              ;# conversions
 
 proc fail {message} {
     puts stderr "bench.tcl: $message"
@@ -267,11 +261,9 @@ foreach sample [lrange $sine $sine_settle end] {
 # POWER-DOWN
 # The input moves from one code centre to another while en is low, so that comparators must
 # change state across the power-down.
-lassign $powerdown_codes before after
-write_file powerdown_levels.txt [join [wake::levels $vrp $vrn $before $after $powerdown_move $powerdown_count] \n]\n
-set samples [convert powerdown $powerdown_count +levels=powerdown_levels.txt +powerdown=[join $powerdown ,]]
-set conversions [wake::conversions $samples $before $after $powerdown_move $clock_fall $clock_period]
-if {[catch {wake::powerdown $conversions {*}$powerdown} woken]} {
+write_file powerdown_levels.txt [join [wake::run_levels $vrp $vrn] \n]\n
+set samples [convert powerdown $wake::count +levels=powerdown_levels.txt [wake::run_argument]]
+if {[catch {wake::powerdown [wake::run_conversions $samples] {*}$wake::span} woken]} {
     fail "model power-down: $woken"
 }
 if {[dict get $woken stale] > 0} {

@@ -11,11 +11,6 @@ set vrn 0.3
 set seed 20
 set random_count 200
 set clearance 0.1                   ;# LSB, random levels keep this far from every transition
-set powerdown {48 350}              ;# ns, en low
-set powerdown_codes {5 2}           ;# code centres before and after the move in power-down
-set powerdown_move 10               ;# conversion at which the input moves
-set powerdown_count 80
-set clock_fall 6.05                 ;# ns, first falling edge of the testbench's clock
 
 proc fail {message} {
     puts stderr "logic_check.tcl: $message"
@@ -222,23 +217,21 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {failures $conversions $levels} found]} {
         fail $found
     }
-    lassign $powerdown_codes before after
     set path [file join $folder powerdown_levels.txt]
     set channel [open $path w]
-    puts $channel [join [wake::levels $vrp $vrn $before $after $powerdown_move $powerdown_count] \n]
+    puts $channel [join [wake::run_levels $vrp $vrn] \n]
     close $channel
     if {[catch {
-        set samples [verilate::run $model [file join $folder powerdown.log] $powerdown_count \
-                +params=$params +vrp=$vrp +vrn=$vrn +levels=$path +powerdown=[join $powerdown ,]]
+        set samples [verilate::run $model [file join $folder powerdown.log] $wake::count \
+                +params=$params +vrp=$vrp +vrn=$vrn +levels=$path [wake::run_argument]]
     } message]} {
         fail $message
     }
-    set asleep [wake::conversions $samples $before $after $powerdown_move $clock_fall 10.0]
-    lappend found {*}[powerdown_failures $asleep {*}$powerdown]
+    lappend found {*}[powerdown_failures [wake::run_conversions $samples] {*}$wake::span]
 
     foreach line $found {
         puts $line
     }
-    puts "checks = [expr {[checks $conversions] + $powerdown_count}]"
+    puts "checks = [expr {[checks $conversions] + $wake::count}]"
     puts "failures = [llength $found]"
 }

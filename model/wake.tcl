@@ -4,6 +4,14 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] b
 
 namespace eval wake {
     variable columns {time v(en) v(vdd) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)}
+
+    # The model's power-down run of the model bench and the logic bench
+    variable span {48 350}          ;# ns, en low
+    variable codes {5 2}            ;# code centres before and after the move in power-down
+    variable move 10                ;# conversion at which the input moves
+    variable count 80               ;# conversions
+    variable fall 6.05              ;# ns, first falling edge of the testbench's clock
+    variable period 10.0            ;# ns
 }
 
 # WAKE-UP OF THE BANK
@@ -79,4 +87,25 @@ proc wake::conversions {samples before after move fall period} {
         incr j
     }
     return $result
+}
+
+# The power-down run: its levels, the testbench's argument, and its conversions.
+proc wake::run_levels {vrp vrn} {
+    variable codes
+    variable move
+    variable count
+    levels $vrp $vrn {*}$codes $move $count
+}
+
+proc wake::run_argument {} {
+    variable span
+    return +powerdown=[join $span ,]
+}
+
+proc wake::run_conversions {samples} {
+    variable codes
+    variable move
+    variable fall
+    variable period
+    conversions $samples {*}$codes $move $fall $period
 }
