@@ -92,35 +92,41 @@ proc at {table column edge} {
     expr {$before + $fraction * ($after - $before)}
 }
 
-# CONVERSIONS
-# Each conversion is {input code time}: vin and the time at its falling clock edge, and the code
-# that the registers hold at the next one.
+# The binary number that columns, most significant first, read against vdd/2 at an edge
+proc bits_at {table columns edge} {
+    set half [expr {[at $table v(vdd) $edge] / 2.0}]
+    set number 0
+    foreach column $columns {
+        set number [expr {2 * $number + ([at $table $column $edge] > $half)}]
+    }
+    return $number
+}
 
-proc conversions {table} {
+# CONVERSIONS
+# Each conversion is {input code time}: the input and the time at its falling clock edge, and the
+# code that the registers hold at the next one.
+
+proc conversions {table {input v(vin)} {bits {v(r2) v(r1) v(r0)}}} {
     set edges [falling_edges $table]
     if {[llength $edges] < 2} {
         error "[llength $edges] falling clock edges, no conversion"
     }
     set result {}
     foreach edge [lrange $edges 0 end-1] next [lrange $edges 1 end] {
-        set half [expr {[at $table v(vdd) $next] / 2.0}]
-        set code 0
-        foreach bit {v(r2) v(r1) v(r0)} {
-            set code [expr {2 * $code + ([at $table $bit $next] > $half)}]
-        }
-        lappend result [list [at $table v(vin) $edge] $code [at $table time $edge]]
+        lappend result [list [at $table $input $edge] [bits_at $table $bits $next] [at $table time $edge]]
     }
     return $result
 }
 
-proc thresholds {table} {
+# The step of a string of steps equal units between the reference pins, and its taps 1 to steps - 1
+proc thresholds {table {steps 8}} {
     set low [mean [dict get $table v(vrn)]]
-    set lsb [expr {([mean [dict get $table v(vrp)]] - $low) / 8.0}]
+    set lsb [expr {([mean [dict get $table v(vrp)]] - $low) / double($steps)}]
     if {$lsb <= 0} {
         error "v(vrp) is not above v(vrn)"
     }
     set result {}
-    for {set k 1} {$k <= 7} {incr k} {
+    for {set k 1} {$k < $steps} {incr k} {
         lappend result [expr {$low + $k * $lsb}]
     }
     return [list $lsb $result]
@@ -136,9 +142,12 @@ proc ideal_code {thresholds input} {
     return $code
 }
 
-proc judged {thresholds input} {
+proc judged {thresholds input {guard {}}} {
+    if {$guard eq ""} {
+        set guard $::guard
+    }
     foreach threshold $thresholds {
-        if {abs($input - $threshold) < $::guard} {
+        if {abs($input - $threshold) < $guard} {
             return 0
         }
     }
@@ -365,11 +374,12 @@ proc overrange {table} {
 # the falling clock edge that starts the last run of right conversions, which lasts to the end.
 
 # Conversions are {time code right}. Every code from the first conversion after en falls to the
-# first right one after en rises is stale unless it is 7. Returns the conversions in power-down,
-# the stale codes and the time of the conversion that starts the last run of right ones.
-proc woken {conversions off on} {
+# first right one after en rises is stale unless it is asleep_code. Returns the conversions in
+# power-down, the stale codes and the time of the conversion that starts the last run of right ones.
+# enable names the enable pin in messages.
+proc woken {conversions off on {asleep_code 7} {enable en}} {
     if {$on <= $off} {
-        error "en rises before it falls"
+        error "$enable rises before it falls"
     }
     set asleep 0
     set stale 0
@@ -382,29 +392,29 @@ proc woken {conversions off on} {
         }
         if {$time <= $on} {
             incr asleep
-            incr stale [expr {$code != 7}]
+            incr stale [expr {$code != $asleep_code}]
             continue
         }
         if {!$woken} {
             if {$right} {
                 set woken 1
             } else {
-                incr stale [expr {$code != 7}]
+                incr stale [expr {$code != $asleep_code}]
             }
         }
         lappend awake [list $time $right]
     }
     if {$asleep == 0} {
-        error "no conversion while en is low"
+        error "no conversion while $enable is low"
     }
     if {[llength $awake] == 0} {
-        error "no conversion after en rises"
+        error "no conversion after $enable rises"
     }
     if {!$woken} {
-        error "none of the [llength $awake] conversions after en rises is right"
+        error "none of the [llength $awake] conversions after $enable rises is right"
     }
     if {![lindex $awake end 1]} {
-        error "the last conversion after en rises is wrong"
+        error "the last conversion after $enable rises is wrong"
     }
 
     set start {}
@@ -418,17 +428,17 @@ proc woken {conversions off on} {
     list $asleep $stale $start
 }
 
-# The times at which en falls and rises.
-proc enable_edges {table} {
-    set falls [edges $table v(en) fall]
-    set rises [edges $table v(en) rise]
+# The times at which the enable pin falls and rises.
+proc enable_edges {table {enable en}} {
+    set falls [edges $table v($enable) fall]
+    set rises [edges $table v($enable) rise]
     if {[llength $falls] != 1 || [llength $rises] != 1} {
-        error "en falls [llength $falls] times and rises [llength $rises] times, not once each"
+        error "$enable falls [llength $falls] times and rises [llength $rises] times, not once each"
     }
     set off [at $table time [lindex $falls 0]]
     set on [at $table time [lindex $rises 0]]
     if {$on <= $off} {
-        error "en rises before it falls"
+        error "$enable rises before it falls"
     }
     list $off $on
 }
