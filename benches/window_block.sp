@@ -1,47 +1,52 @@
-Notfa window block: DC offset of each comparator with its squarer, at both taps and both trim ends
+Notfa window block: DC offset of each comparator with its squarer, at both taps and at the end of its trim
 .include ../spice/notfa_window_core.spice
 .include supplies.spice
-.include window_core_fixture.spice
+.include window_trim_fixture.spice
 
-vinsrc vinw 0 0.6
+vinsrc vinw 0 dc 0.6 ac 1
 
 .control
 option klu
-save vinw vdd xcore.f16
+save vinw vdd xcore.f16 vinsrc#branch
 foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save t$j
 end
 foreach j 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save xcore.tap$j
 end
-let offsets = unitvec(64)*0
+let offsets = unitvec(48)*0
 let centres = unitvec(16)*0
 
 * SETTINGS
 * 0 and 1: trim zero on the low taps (f1..f15) and the high ones (f17..f31), W0 on f16 in both.
-* 2 and 3: the whole trim, raising and lowering every trip point, on the low taps.
-* A DC point costs some 40 Newton iterations here, so the sweeps are kept short. Settings 0, 2
-* and 3 find each crossing to within 3 mV in steps of 4 mV, and setting 1 starts from the tap and
-* the offset of setting 0. Fine sweeps then interpolate t across the crossing.
-foreach setting 0 1 2 3
+* 2: on the low taps, the whole trim in the direction that each comparator's offset needs.
+* A DC point costs some 40 Newton iterations here, so the sweeps are kept short. Settings 0 and 2
+* find each crossing to within 3 mV in steps of 4 mV, and setting 1 starts from the tap and the
+* offset of setting 0. Fine sweeps in steps of 1 mV then interpolate t across the crossing.
+foreach setting 0 1 2
   if $setting = 1
-    alter vsel dc = $&vdd
+    foreach j 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      alter vsel$j dc = $&vdd
+    end
     op
     let centres[0] = offsets[0]/1000 + v(xcore.f16)
     foreach j 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let centres[$j] = offsets[$j]/1000 + v(xcore.tap$j)
     end
     set reach = 2m
-    set step = 0.5m
   else
-    alter vsel dc = 0
     if $setting = 2
-      foreach b 0 1 2 3 4
-        alter vtrim$b dc = $&vdd
+      foreach j 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        alter vsel$j dc = 0
       end
-    end
-    if $setting = 3
-      alter vsign dc = $&vdd
+      foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        foreach b 0 1 2 3 4
+          alter vtrim{$j}_$b dc = $&vdd
+        end
+        if offsets[$j] > 0
+          alter vtrim{$j}_5 dc = $&vdd
+        end
+      end
     end
     dc vinsrc 0.26 0.66 4m
     let half = v(vdd)[0]/2
@@ -51,7 +56,6 @@ foreach setting 0 1 2 3
       let centres[$j] = coarse$j
     end
     set reach = 3m
-    set step = 1m
   end
   set start = $curplot
 
@@ -63,7 +67,7 @@ foreach setting 0 1 2 3
     let high = centres[$j] + $reach
     set low = "$&low"
     set high = "$&high"
-    dc vinsrc $low $high $step
+    dc vinsrc $low $high 1m
     if $j = 0
       meas dc tap$j find v(xcore.f16) when v(t$j)=$level rise=1
     else
@@ -77,22 +81,29 @@ foreach setting 0 1 2 3
   end
 end
 
+* INPUT CAPACITANCE
+* At 0.6 V with trim zero on the low taps, from the source current at 10 MHz
+foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach b 0 1 2 3 4 5
+    alter vtrim{$j}_$b dc = 0
+  end
+end
+alter vinsrc dc = 0.6
+ac lin 1 10meg 10meg
+let vinw_cap_ff = 1e15*abs(imag(i(vinsrc)))/(2*pi*10e6)
+print vinw_cap_ff
+
 * FIGURES
+* The trim is read on the side that the offset needs, 31 steps from zero.
 let shifts = unitvec(16)*0
 let steps = unitvec(16)*0
 let shares = unitvec(16)*0
 foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let offset{$j}_mv = offsets[$j]
   let shift{$j}_mv = offsets[16 + $j] - offsets[$j]
-  let up = offsets[32 + $j] - offsets[$j]
-  let down = offsets[$j] - offsets[48 + $j]
-  let range{$j}_mv = (up + down)/2
-  let step{$j}_mv = (up + down)/62
-  if offsets[$j] < 0
-    let share{$j}_pct = -100*offsets[$j]/up
-  else
-    let share{$j}_pct = 100*offsets[$j]/down
-  end
+  let range{$j}_mv = abs(offsets[32 + $j] - offsets[$j])
+  let step{$j}_mv = range{$j}_mv/31
+  let share{$j}_pct = 100*abs(offsets[$j])/range{$j}_mv
   print offset{$j}_mv shift{$j}_mv range{$j}_mv step{$j}_mv share{$j}_pct
   let shifts[$j] = abs(shift{$j}_mv)
   let steps[$j] = step{$j}_mv

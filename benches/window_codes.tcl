@@ -7,7 +7,7 @@ set window_columns {time v(clk) v(vinw) v(vrp) v(vrn) v(vdd) v(r3) v(r2) v(r1) v
         v(cal) v(cal_done) v(sp3) v(sp2) v(sp1) v(sp0)}
 set ramp_columns {time v(vinw) v(vrp) v(vrn) v(vdd)}
 for {set j 0} {$j < 16} {incr j} {
-    lappend ramp_columns v(t$j)
+    lappend ramp_columns v(xdut.t$j)
 }
 set window_guard 0.003          ;# V, a judged level keeps this far from every tap
 set hold_match 0.0005           ;# V, vinw of the two conversions of a hold
@@ -186,7 +186,7 @@ proc window_ramp {table sp start} {
         set crossings {}
         foreach sense {rise fall} {
             set found {}
-            foreach edge [edges $table v(t$j) $sense] {
+            foreach edge [edges $table v(xdut.t$j) $sense] {
                 if {[at $table time $edge] > $start} {
                     lappend found $edge
                 }
@@ -245,6 +245,35 @@ proc window_powerdown {table} {
     list wake_ns [format %.3f $wake] stale_codes $stale wrong_codes $wrong
 }
 
+# DUAL
+# Both converters on one source: the coarse codes as the step bench judges them, and the window's
+# codes at a fixed sp, which the full-scale levels saturate. The coarse code centres fall on window
+# taps, so only the taps of the window at sp count for the guard.
+
+set dual_columns {time v(clk) v(vin) v(vrp) v(vrn) v(vdd) v(r2) v(r1) v(r0) v(rw3) v(rw2) v(rw1)
+        v(rw0) v(rwover)}
+
+proc window_dual {table sp} {
+    set coarse [step $table]
+    lassign [thresholds $table 32] lsb taps
+    set used [lrange $taps $sp [expr {$sp + 15}]]
+    set judged 0
+    set errors 0
+    foreach conversion [conversions $table v(vin) {v(rwover) v(rw3) v(rw2) v(rw1) v(rw0)}] {
+        lassign $conversion input code time
+        if {![judged $used $input $::window_guard]} {
+            continue
+        }
+        incr judged
+        incr errors [expr {![window_right $taps [list $input [expr {$code & 15}] [expr {$code >> 4}] $sp]]}]
+    }
+    if {$judged == 0} {
+        error "no conversion far enough from a window tap to judge"
+    }
+    set coarse_errors [dict get $coarse errors]
+    list coarse_errors $coarse_errors window_errors $errors step_errors [expr {$coarse_errors + $errors}]
+}
+
 # MAIN
 # Sourced for its procs, the file ends here.
 if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
@@ -256,11 +285,12 @@ proc fail {message} {
     exit 1
 }
 
-set usage "usage: tclsh window_codes.tcl window FILE | ramp FILE SP START_NS | powerdown FILE"
+set usage "usage: tclsh window_codes.tcl window FILE | ramp FILE SP START_NS | powerdown FILE | dual FILE SP"
 switch -- [lindex $argv 0] {
     window {lassign [list window_bench $window_columns 2] reader columns count}
     ramp {lassign [list window_ramp $ramp_columns 4] reader columns count}
     powerdown {lassign [list window_powerdown [concat $window_columns v(enw)] 2] reader columns count}
+    dual {lassign [list window_dual $dual_columns 3] reader columns count}
     default {fail $usage}
 }
 if {[llength $argv] != $count} {

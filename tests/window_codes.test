@@ -213,7 +213,7 @@ proc ramp_table {offsets args} {
             set points [lmap {time value} $points {list $time [expr {${-vdd} - $value}]}]
             set points [concat {*}$points]
         }
-        dict set waves v(t$j) $points
+        dict set waves v(xdut.t$j) $points
     }
     foreach name ${-drop} {
         dict unset waves $name
@@ -582,7 +582,7 @@ test fail-ramp-inverted {a t that falls before it rises fails} -body {
 } -result {1 {} 1}
 
 test fail-ramp-missing-t {a table without t15 or vinw fails} -body {
-    lmap column {v(t15) v(vinw)} {fails_on ramp [ramp_table $offsets -drop $column] 8 50}
+    lmap column {v(xdut.t15) v(vinw)} {fails_on ramp [ramp_table $offsets -drop $column] 8 50}
 } -result {{1 {} 1} {1 {} 1}}
 
 test fail-ramp-garbled {a garbled t value fails} -body {

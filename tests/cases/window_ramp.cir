@@ -10,6 +10,8 @@ vrn vrn 0 0.3
 vinw vinw 0 pwl(0 0.3 100n 0.3 700n 0.9 1300n 0.3)
 
 * COMPARATOR OUTPUTS
+* Inside xdut, so that the table names them as the ramp bench does.
+.subckt outputs
 vt0 t0 0 pwl(0 0 19.95n 0 20.05n 1.71 29.95n 1.71 30.05n 0 402.35n 0 402.45n 1.71 1001.55n 1.71 1001.65n 0)
 vt1 t1 0 pwl(0 0 419.85n 0 419.95n 1.71 984.55n 1.71 984.65n 0)
 vt2 t2 0 pwl(0 0 19.95n 0 20.05n 1.71 29.95n 1.71 30.05n 0 442.25n 0 442.35n 1.71 962.65n 1.71 962.75n 0)
@@ -26,12 +28,14 @@ vt12 t12 0 pwl(0 0 19.95n 0 20.05n 1.71 29.95n 1.71 30.05n 0 331.95n 0 332.05n 1
 vt13 t13 0 pwl(0 0 348.45n 0 348.55n 1.71 1061.95n 1.71 1062.05n 0)
 vt14 t14 0 pwl(0 0 19.95n 0 20.05n 1.71 29.95n 1.71 30.05n 0 369.05n 0 369.15n 1.71 1041.85n 1.71 1041.95n 0)
 vt15 t15 0 pwl(0 0 385.55n 0 385.65n 1.71 1025.85n 1.71 1025.95n 0)
+.ends outputs
+xdut outputs
 
 .control
 tran 50n 1310n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata window_ramp.txt v(vinw) v(vrp) v(vrn) v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
+wrdata window_ramp.txt v(vinw) v(vrp) v(vrn) v(vdd) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
 .endc
 .end
