@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design work from the requirements and the plan alone, by working concrete cases through it by hand at the worst corners (headroom, range, speed, power and CPU time) against the kit's model cards, mismatch coefficients and standard-cell Liberty.
 The first transistor-level cut was then read against the plan and its benches were run at tt and at two supply crossings, together with trial variants of the comparator and squarer.
-Findings R1 to R7 and S1 come from the plan, F1 to F6 from the first cut, G1 to G6 from the drawn core with extra runs on its extracted netlist (a short step over mismatch, inputs beyond the range, a sine through the transistors and the model), and P1 to P4 from the plan of the core revision with short schematic runs of copies.
+Findings R1 to R7 and S1 come from the plan, F1 to F6 from the first cut, G1 to G6 from the drawn core with extra runs on its extracted netlist (a short step over mismatch, inputs beyond the range, a sine through the transistors and the model), P1 to P4 from the plan of the core revision with short schematic runs of copies, and V1 to V5 from the plan of the window converter, worked by hand from the kit's models and the standard-cell Liberty.
 Each finding is kept with the case that shows it, how severe it is, what was done, and the bench or run that covers it.
-The benches in the last column run in ``signoff run signoff/notfa.toml``, on the extracted core once it is drawn.
+The benches in the last column run in ``signoff run signoff/notfa.toml``, on the extracted core once it is drawn, and those of V1 to V5 in ``signoff run signoff/notfa_window.toml`` on the schematic of notfa_window_core.
 
 .. list-table::
    :header-rows: 1
@@ -136,3 +136,28 @@ The benches in the last column run in ``signoff run signoff/notfa.toml``, on the
      - Erodes margin
      - The margin is held as an overdrive. The nominal step must read right with its levels 23 mV (3 sigma) nearer the end taps, and the time from the slowest t to GATE falling is printed.
      - Project row step_margin (``step_short`` at tap 7 + 23 mV and tap 1 - 23 mV, every corner).
+   * - V1
+     - One dfxtp_1 costs about 46 fJ a cycle at tt, so some 92 free-running flops of trims, set point and search would take 0.42 mW, and a d_cosim model of the logic draws nothing from vdd, so a power row on ngspice alone would pass while the block misses.
+     - Blocks window_power
+     - The trim and search registers run on a clock gated by a sky130_fd_sc_hd__dlclkp_1 that runs only in calibration and reset, so the set point register alone runs on clk. The same RTL is synthesized by Yosys into kit cells, and its power and leakage are simulated as transistors in rows of their own. The tails total 280 uA and the string takes 40 uA.
+     - Rows window_power (``window`` at tt), window_logic_power (``window_logic_power``) and window_logic_leakage (``window_logic_leakage`` at every corner).
+   * - V2
+     - The coarse short step keeps 0.53 ns at ss_hot downward with 23 mV of overdrive. A window of 0.5 to 0.6 pF behind the same 500 ohm adds about 0.8 ns and its kickback lands on the same node.
+     - Blocks dual_step
+     - vin and vinw each have their own 500 ohm path from the source, and the README says so.
+     - Row dual_step (``dual`` at every corner, one source through two 500 ohm resistors), and dual_power at tt.
+   * - V3
+     - A trim unit that is a share of the bias gives a step of I/gm, 1.5 to 1.7 times larger at 125 C than at -40 C, and four magnitude bits cannot cover the spread of 128 offsets.
+     - Blocks window_trim_range or the transitions at one end of the temperature range
+     - Sign and five magnitude bits. The unit current is the difference current of a replica lvt pair with one string unit across its gates, copied a sixth to each 0.5 um trim finger, and the trim fingers follow each pair size's gm. The step is 1.46 to 1.76 mV over the four corners on the schematic (``window_block``).
+     - Rows window_trim_step and window_trim_range (``window_block``), window_drift (``window_drift``, calibrated at 27 C and converted at -40 and 125 C), window_cm_shift (``window_block``, both taps of each comparator).
+   * - V4
+     - A 469 ohm unit on the 1.41 um resistor matches to 2.3 %, so a middle tap sits 1.2 mV sigma off, and calibration trims each comparator to its own tap. Judged against the taps, the transitions would hide it.
+     - Blocks window_transitions
+     - Units of res_high_po_5p73, 7.1 um long (about 470 ohm, 0.5 % a unit), with a shorted dummy at each end. Transitions are judged against vrn_pin + m (vrp_pin - vrn_pin)/32 from the reference pins.
+     - Row window_transitions (``window_ramp``), and the mismatch target ``make window-mismatch``.
+   * - V5
+     - The calibrated window over mismatch, 8 samples at four corners, takes some five core-hours, against a CI of 240 core-minutes.
+     - Blocks the CI aim
+     - Mismatch in CI on the DC block bench (30 samples at tt for the offset sigma, trim range and common-mode shift rows), the whole converter over mismatch as ``make window-mismatch`` at tt and ss_cold, and the window model with the offsets and steps of block simulations later.
+     - The bench times that ``make test`` prints, and ``make window-mismatch``.
