@@ -2,20 +2,21 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] s
 
 # RESET TEST
 
-# Compiles benches/logic_reset.sv with the given logic sources in Icarus and runs it.
-# Returns the path of the sample dump it wrote into dir.
-proc simulate_reset {root sources dir} {
+# Compiles the reset bench (benches/logic_reset.sv unless named) with the given logic sources in
+# Icarus and runs it. Returns the path of the sample dump it wrote into dir.
+proc simulate_reset {root sources dir {bench logic_reset.sv}} {
     foreach tool {iverilog vvp} {
         if {[auto_execok $tool] eq ""} {
             error "no $tool on PATH"
         }
     }
     file mkdir $dir
-    set image [file join $dir logic_reset.vvp]
-    set dump [file join $dir logic_reset.txt]
+    set name [file rootname $bench]
+    set image [file join $dir $name.vvp]
+    set dump [file join $dir $name.txt]
     file delete $image $dump
 
-    set bench [file join $root benches logic_reset.sv]
+    set bench [file join $root benches $bench]
     if {[catch {exec iverilog -g2012 -o $image $bench {*}$sources 2>@1} message]} {
         error "iverilog failed: $message"
     }
@@ -25,8 +26,10 @@ proc simulate_reset {root sources dir} {
     return $dump
 }
 
-# Counts the X or Z output bits (b2 b1 b0) in the samples from the first falling edge of clk on.
-# Each dump line is "time_ps clk b2 b1 b0", and the last is "end N" with N the number of samples.
+# Counts the X or Z output bits in the samples from the first falling edge of clk on. Each dump
+# line is "time_ps clk" and the outputs in fields of one or more bits ("b2 b1 b0" for the coarse
+# logic), the same number of bits in every line, and the last is "end N" with N the number of
+# samples.
 proc unknown_outputs {path} {
     set lines [split [read_text $path dump] \n]
 
@@ -37,6 +40,7 @@ proc unknown_outputs {path} {
     set fallen 0
     set after 0
     set unknown 0
+    set width {}
     set number 0
     foreach line $lines {
         incr number
@@ -50,8 +54,14 @@ proc unknown_outputs {path} {
         if {[regexp {^end (\d+)$} $line -> declared]} {
             continue
         }
-        if {![regexp {^(\d+) ([01]) ([01xzXZ]) ([01xzXZ]) ([01xzXZ])$} $line -> time clock b2 b1 b0]} {
+        if {![regexp {^(\d+) ([01])((?: [01xzXZ]+)+)$} $line -> time clock outputs]} {
             error "$path line $number is not a sample: $line"
+        }
+        set bits [string map {" " ""} $outputs]
+        if {$width eq ""} {
+            set width [string length $bits]
+        } elseif {[string length $bits] != $width} {
+            error "$path line $number holds [string length $bits] output bits where the first holds $width"
         }
         scan $time %d time
         if {$time <= $previous_time} {
@@ -68,11 +78,7 @@ proc unknown_outputs {path} {
             continue
         }
         incr after
-        foreach bit [list $b2 $b1 $b0] {
-            if {$bit ni {0 1}} {
-                incr unknown
-            }
-        }
+        incr unknown [regexp -all {[xzXZ]} $bits]
     }
 
     if {$declared eq ""} {

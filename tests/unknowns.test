@@ -51,6 +51,46 @@ test unknowns-floating {an undriven b0 counts once a sample} -body {
     reset_with [case logic_floating.sv]
 } -result 19900
 
+# WINDOW LOGIC
+# Variants of the window logic's RTL with one change, written under build/tests.
+proc window_variant {name from to} {
+    set text [read_text [file join $::root rtl notfa_window_logic.sv]]
+    if {[string first $from $text] < 0} {
+        error "the window logic's RTL holds no \"$from\""
+    }
+    set dir [file join $::root build tests unknowns variants]
+    file mkdir $dir
+    set path [file join $dir $name.sv]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $path
+}
+
+proc window_reset_with {source} {
+    set dir [file join $::root build tests unknowns [file rootname [file tail $source]]]
+    unknown_outputs [simulate_reset $::root [list $source] $dir window_logic_reset.sv]
+}
+
+# One, then two unknown bits in fields of several bits after the fall at 350 ps.
+test unknowns-fields {bits in fields of several bits are counted from the first falling edge} -body {
+    unknown_outputs [case window_reset_dump.txt]
+} -result 3
+
+test unknowns-width {a sample with another number of bits fails} -body {
+    unknown_outputs [case window_reset_width.txt]
+} -returnCodes error -match glob -result {*line 3 holds 15 output bits where the first holds 16}
+
+test unknowns-window-rtl {the window logic leaves no output unknown after the first clock} -body {
+    window_reset_with [file join $root rtl notfa_window_logic.sv]
+} -result 0
+
+# The 96 trim bits of the 1250 samples from the first fall at 10 ns to the edge at 135 ns that
+# starts the search.
+test unknowns-window-unreset {trims that rstn does not clear stay unknown until cal starts a search} -body {
+    window_reset_with [window_variant unreset {assign clear = !rstn || start;} {assign clear = start;}]
+} -result 120000
+
 # PRINTED COUNTS
 
 test count-known {the count under its name} -body {
