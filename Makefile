@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all conversion test unit layout antenna picture plots pending crossings saturation chain overdrive sine clean
+.PHONY: all conversion test unit layout cosim window-cells antenna picture plots pending crossings saturation chain overdrive sine clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -21,6 +21,37 @@ layout:
 	$(MAGIC) layout/notfa_core.tcl </dev/null
 	test -s build/gds/notfa_core.gds
 	test -s build/lef/notfa_core.lef
+
+# WINDOW LOGIC IN D_COSIM
+# The logic's RTL as a shared library for d_cosim, and the model line that names it by its whole
+# path for spice/notfa_window_logic.spice. vlnggen names its output after a .v source, so with .sv
+# sources it writes .so and _obj_dir. It also exits cleanly from a failed build, so the library is
+# checked, and so are the ports in Verilator's header, whose order the d_cosim lists follow.
+COSIM_SOURCES := benches/notfa_window_cosim.sv rtl/notfa_window_logic.sv
+COSIM_HEADER := '/* Generated code: do not edit. */'
+COSIM_INPUTS := 'VL_DATA(,pins,22,0)'
+COSIM_OUTPUTS := 'VL_DATA(,word0,29,0)' 'VL_DATA(,word1,29,0)' 'VL_DATA(,word2,28,0)' 'VL_DATA(,word3,28,0)'
+
+cosim: build/cosim/notfa_window_cosim.spice
+
+build/cosim/notfa_window_cosim.spice: $(COSIM_SOURCES)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module notfa_window_cosim $(addprefix ../../,$(COSIM_SOURCES)) > vlnggen.log 2>&1
+	test -s build/cosim/.so
+	mv build/cosim/.so build/cosim/notfa_window_cosim.so
+	printf '%s\n' $(COSIM_HEADER) $(COSIM_INPUTS) | cmp - build/cosim/_obj_dir/inputs.h
+	printf '%s\n' $(COSIM_HEADER) $(COSIM_OUTPUTS) | cmp - build/cosim/_obj_dir/outputs.h
+	printf '.model notfa_window_cosim d_cosim(simulation="%s" delay={notfa_window_register_delay})\n' \
+		"$(CURDIR)/build/cosim/notfa_window_cosim.so" > $@
+
+# WINDOW LOGIC IN KIT CELLS
+# The same RTL synthesized by Yosys into kit cells, as a SPICE subcircuit for the logic's power and
+# leakage decks.
+window-cells: build/window_logic/notfa_window_logic_cells.spice
+
+build/window_logic/notfa_window_logic_cells.spice: rtl/notfa_window_logic.sv scripts/window_synth.tcl scripts/window_cells.tcl
+	tclsh scripts/window_synth.tcl build/window_logic
 
 # ANTENNA CHECK
 # Not run by CI. signoff runs no antenna rules on an analog block, so Magic checks the drawn core
@@ -48,7 +79,7 @@ plots:
 	tclsh scripts/datasheet.tcl $(SPEC) doc "$(RUN)"
 
 # TESTS
-test: unit layout
+test: unit layout cosim window-cells
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
