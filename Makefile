@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all conversion test unit layout cosim window-cells antenna picture plots pending crossings saturation chain overdrive sine clean
+.PHONY: all conversion window window-mismatch test unit layout cosim window-cells antenna picture plots pending crossings saturation chain overdrive sine clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -11,6 +11,11 @@ all: conversion
 # MAIN JOB
 conversion: layout
 	$(SIGNOFF) sim signoff/notfa.toml conversion --corner tt
+
+# WINDOW MAIN JOB
+# Calibration and the code centres at sp = 8 at tt, which print the code read at each centre.
+window: cosim
+	$(SIGNOFF) sim benches/window_main.toml centres --corner tt --out build/window
 
 # LAYOUT
 # Magic writes build/gds/notfa_core.gds and build/lef/notfa_core.lef, and nothing outside build/.
@@ -166,3 +171,18 @@ build/sine/%/model.log:
 
 clean:
 	rm -rf build
+
+# WINDOW OVER MISMATCH
+# Not run by CI: the whole window converter, calibrated, over 8 fixed-seed mismatch samples at tt
+# and ss_cold, the main bench and the ramp, JOBS runs at a time. A run whose rows fail exits
+# non-zero, so its status is ignored here, and each run's table of rows is printed, failures too.
+MISMATCH_RUNS := $(foreach corner,tt ss_cold,$(foreach bench,window window_ramp,build/window_mismatch/$(corner)/$(bench).log))
+
+window-mismatch: cosim
+	rm -rf build/window_mismatch
+	$(MAKE) --no-print-directory -j$(JOBS) $(MISMATCH_RUNS)
+	@for log in $(MISMATCH_RUNS); do echo "== $$log"; grep -E '^(row|window)' $$log || echo "no figures in $$log"; done
+
+build/window_mismatch/%.log:
+	mkdir -p $(@D)
+	-$(SIGNOFF) sim signoff/notfa_window.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --samples 8 --out $(basename $@) > $@ 2>&1

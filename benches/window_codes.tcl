@@ -274,6 +274,42 @@ proc window_dual {table sp} {
     list coarse_errors $coarse_errors window_errors $errors step_errors [expr {$coarse_errors + $errors}]
 }
 
+# CENTRES
+# The main job: the code read at each level of the first convert phase, 16 for over, after the
+# calibration. Its table may end there.
+
+proc window_centres {table} {
+    lassign [thresholds $table 32] lsb taps
+    set conversions [window_conversions $table]
+    set figures {}
+    set errors 0
+    set n 0
+    foreach conversion $conversions entry [window_schedule] second [seconds $conversions same_conversion] {
+        if {$conversion eq ""} {
+            break
+        }
+        if {[dict get $entry phase] in {reset calibration}} {
+            incr n
+            continue
+        }
+        if {[dict get $entry phase] ne "convert" || [dict get $entry sp] != 8} {
+            break
+        }
+        if {$second} {
+            lassign $conversion input w over sp time
+            check_level $taps $conversion
+            set code [expr {round([dict get $entry level] - $sp - 0.5)}]
+            lappend figures code_$code [expr {16 * $over + $w}]
+            incr errors [expr {![window_right $taps $conversion]}]
+        }
+        incr n
+    }
+    if {[llength $figures] != 34} {
+        error "[expr {[llength $figures] / 2}] code centres at sp = 8, not 17"
+    }
+    lappend figures centre_errors $errors cal_cycles [calibration_cycles $table]
+}
+
 # MAIN
 # Sourced for its procs, the file ends here.
 if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
@@ -285,12 +321,13 @@ proc fail {message} {
     exit 1
 }
 
-set usage "usage: tclsh window_codes.tcl window FILE | ramp FILE SP START_NS | powerdown FILE | dual FILE SP"
+set usage "usage: tclsh window_codes.tcl window FILE | ramp FILE SP START_NS | powerdown FILE | dual FILE SP | centres FILE"
 switch -- [lindex $argv 0] {
     window {lassign [list window_bench $window_columns 2] reader columns count}
     ramp {lassign [list window_ramp $ramp_columns 4] reader columns count}
     powerdown {lassign [list window_powerdown [concat $window_columns v(enw)] 2] reader columns count}
     dual {lassign [list window_dual $dual_columns 3] reader columns count}
+    centres {lassign [list window_centres $window_columns 2] reader columns count}
     default {fail $usage}
 }
 if {[llength $argv] != $count} {

@@ -379,6 +379,26 @@ proc garble {text number index field} {
 set clean [main_table]
 set main_figures {convert_errors track_errors recovery_errors setpoint_errors cal_cycles judged}
 
+# MAIN JOB
+
+test centres-clean {the main job reads every code centre at sp = 8 in schedule order, over as 16} -body {
+    set result [figures centres $clean]
+    list [dict get $result code_0] [dict get $result code_16] [dict get $result code_9] \
+            [dict get $result centre_errors] [dict get $result cal_cycles] [llength [dict keys $result]]
+} -result {0 31 9 0 26 19}
+
+test centres-wrong {a code one off at the second cycle of code 7 is read and counted, the first cycle not} -body {
+    set judged [lindex [cycles convert] 2]
+    set first [expr {$judged - 1}]
+    set counts [dict create $judged 8 [expr {$first - 2}] 3]
+    list [dict get [entry $judged] level] [pick {code_7 code_16 centre_errors} centres [main_table -count $counts]]
+} -result {15.5 {8 31 1}}
+
+test centres-cut {a table that ends before the last code centre at sp = 8 fails} -body {
+    set lines [split $clean \n]
+    fails_on centres [join [lrange $lines 0 [expr {[llength $lines] / 4}]] \n]
+} -result {1 {} 1}
+
 # MAIN BENCH
 
 test window-clean {the ideal converter on the schedule makes no error} -body {
@@ -453,11 +473,11 @@ test window-guard {a judged level 3.5 mV above a tap is judged, 2.5 mV above fai
             [fails_on window [main_table -volts $near]]
 } -result {{0 93} {1 {} 1}}
 
-test window-hold {vinw 0.4 mV apart in a hold is one level, 0.6 mV apart fails} -body {
+test window-hold {vinw 8 mV apart in a hold is one level, 10 mV apart fails} -body {
     set n [lindex [cycles track] 4]
     set level [expr {0.3 + [dict get [entry $n] level] * 0.01875}]
-    list [pick judged window [main_table -volts [dict create $n [expr {$level + 0.0004}]]]] \
-            [fails_on window [main_table -volts [dict create $n [expr {$level + 0.0006}]]]]
+    list [pick judged window [main_table -volts [dict create [expr {$n - 1}] [expr {$level + 0.008}]]]] \
+            [fails_on window [main_table -volts [dict create [expr {$n - 1}] [expr {$level + 0.010}]]]]
 } -result {93 {1 {} 1}}
 
 test fail-window-no-cal-done {cal_done that never rises fails} -body {

@@ -135,3 +135,39 @@ Figures are from the schematic unless an entry says the extracted core. They com
 - Seen: with every delay measured to t, the model read 0.110 bit above the transistors at ss_cold on the same sine.
 - Cause: the converter's latch takes t through a buf_1, whose delay is longest at ss_cold, and the model's latches are the RTL's, with no delay of their own.
 - Fix: every delay runs to the output of the buf_1 after t. The model then lies within 0.06 bit of the transistors at every corner (`make sine` on commit aac18fb).
+
+## Every tail of the window bank was off
+
+- Seen: the first operating point of notfa_window_core drew no current from vdd, with bnw at -0.99 V and every tail node at 0 V (`signoff sim signoff/notfa_window.toml window_block --corner tt`).
+- Cause: ngspice 45 reads a node of a subcircuit call as an expression when a .param has its name and the node stands at the hundredth place or later, and the node then floats. signoff defines .param vdd, and vdd was the 134th port of the core. A call of 150 nodes with a resistor on its last two showed the same, and the same call with the supply first did not.
+- Fix: notfa_window_core and notfa_window_logic take vdd and vss among their first ports, and every call passes them there.
+
+## The first block bench took 2.5 minutes a run
+
+- Seen: four DC sweeps of 0.26 to 0.66 V in 4 mV steps and a 0.5 mV sweep around each crossing took 151 s at tt, which over 30 samples is some 75 core-minutes.
+- Cause: under signoff's HSPICE compatibility mode a DC point takes 32 to 40 Newton iterations here, about 0.12 s, where ngspice's own mode takes a few. A point on a comparator's crossing takes far more.
+- Fix: three settings in place of four (the trim end is taken only in the direction that each comparator's offset needs), the high taps from the low taps' offsets without a coarse sweep, and fine sweeps in 1 mV steps, which moved the offsets by 0.03 mV at most against 0.5 mV steps. A run takes about 100 s. The 30 samples still run at tt alone.
+
+## The common-mode shift at ff_hot was over 1.5 mV
+
+- Seen: with the coarse squarer's xna of 3.3 um, W1's nominal offset was -2.9 mV on f1 and -0.9 mV on f17 at ff_hot, a shift of 1.99 mV (block bench).
+- Cause: at ff_hot V_M sits above V_o0, and on the bottom taps MV has the least V_SD and the comparator the least gain, so the same gap reaches the input larger there than on the top taps.
+- Fix: xna of 4.4 um lowers V_M onto V_o0 at ff_hot. With 4.0 and 4.8 um the worst shift was 0.52 and 0.55 mV of opposite sign (scratch copies), and with 4.4 um it is 0.11 to 0.76 mV at the four corners.
+
+## The first trim range was only 21 to 27 mV
+
+- Seen: with each trim unit a twelfth of the replica's difference current, the step was 0.68 to 0.89 mV at tt (block bench).
+- Cause: the comparators sit in moderate inversion, so the replica pair at 8.75 uA gives less difference current for one string unit than weak inversion would.
+- Fix: each 0.5 um trim finger copies a sixth, and the finger width follows the pair size (0.44, 0.5 and 0.56 um), for a step of 1.46 to 1.76 mV and a range of 45 to 53 mV at the four corners.
+
+## The first conversion after a large move misses its level
+
+- Seen: after a move of 262 mV vinw was still 5.2 mV from its level at the first falling edge, 5 ns later, and the reader took the two conversions for two levels (main bench at tt).
+- Cause: the comparators that change state kick vinw through MV's gate capacitance, and the kick settles through the 500 ohm source and the tails in some 4 ns.
+- Fix: none in the circuit, since only the second conversion of a level is judged. The reader matches the two conversions of a level within 9 mV, half an LSB_w.
+
+## Decoupling the string taps slowed them
+
+- Seen: at the change from sp = 0 to sp = 15, with vinw moving to code 0's centre at the same edge, W0 read 1 at the second conversion at tt (main bench, 836 ns). vinw overshot to 0.601 V, above f16, and W0 came back 0.5 ns too late.
+- Trial: 0.5 pF of MIM capacitance on every tap kept W0 right, but f16 fell by 8.7 mV and the taps settled with some 20 ns, far too slow for the other comparators (scratch copy, run to 850 ns).
+- Fix: not found yet. The capacitors were not kept, and the row window_convert_tt stands in signoff/pending with this case.
