@@ -7,8 +7,9 @@ rin vinwin vinw 500
 
 xdut vinw vrp vrn bnw enw rstn cal sp3 sp2 sp1 sp0 clk w3 w2 w1 w0 over cal_done vdd vss notfa_window
 
-* The step is capped at 100 ps.
-.tran 20p {window_stop} 0 100p
+* The step is capped at 200 ps, which gave the same codes and figures as a 100 ps cap at tt with a
+* quarter fewer time points.
+.tran 20p {window_stop} 0 200p
 
 .control
 save clk vinw vrp vrn vdd r3 r2 r1 r0 rover cal cal_done sp3 sp2 sp1 sp0 vrpin vrnin vdd#branch vrpsrc#branch vrnsrc#branch

@@ -9,7 +9,7 @@ xdut vinw vrp vrn bnw enw rstn cal sp3 sp2 sp1 sp0 clk w3 w2 w1 w0 over cal_done
 
 * The main bench's schedule up to the end of its first 17 levels at sp = 8, cycle 67, and one
 * period more for the registers.
-.tran 20p 690n 0 100p
+.tran 20p 690n 0 200p
 
 .control
 save clk vinw vrp vrn vdd r3 r2 r1 r0 rover cal cal_done sp3 sp2 sp1 sp0

@@ -238,6 +238,79 @@ A latch open on the wrong phase reads the right code after the falling edge, so 
 The patched logic bench took 13 s inside `signoff run --only faults`, so latch_phase runs with the other faults.
 In the sign-off run of commit 72e3f09 each patch was applied to a copy, and the row or check that it names failed every time.
 
+## Window converter
+
+The window converter, notfa_window, resolves a quarter of the coarse step over a 300 mV window that a 4-bit set point places, for regulation around the set point and for a soft start that ramps it.
+It converts vinw in LSB_w = (vrp - vrn)/32 = 18.75 mV steps, once per clock, into a 4-bit code w and an over flag, on the same references, clock and supplies as the coarse converter.
+Sixteen comparators W0..W15 share a 32-unit string and are rotated over its taps by the set point, and each is trimmed once by a foreground calibration at start-up.
+The figures of this section come from the schematic of notfa_window_core with estimated wire loads and junction areas, and the logic runs as its RTL through d_cosim.
+
+```
+ vrp ─┬─ 32 units of res_high_po_5p73 ─ f31 ... f1 ─┬─ vrn          shorted dummy unit at each end
+      │        │                                    │
+      │   selector j (f_j or f_j+16)               trim replica on f15 and f16 ─ vt
+ vinw ─┴─ input switch ─ Wj (MV) ── tap (MR) ── o_j ─ squarer ─ t_j       W0 on f16, j = 1..15
+ bnw ─── MBW ─ tails of W0..W15 and the replica     enw ─ pull-up, clamps, wake-up timer
+                                  notfa_window_core
+ ────────────────────────────────────────────────────────────────────────────────────────────
+ t_j ─ buf_1 ─ dlxtp_1 ─ q_j ─ ones counter ─ w3..w0, over              clk ─ clkbuf_4 ─ latch GATE
+ sp3..sp0, cal, rstn ─ set point register, selects, sixteen 6-bit trims, search ─ inv_1 ─ bank
+                                  notfa_window_logic (RTL, d_cosim in ngspice)
+```
+
+### Design
+
+With set point sp, comparator Wj sits on f_(j+16) when j <= sp and on f_j when j > sp, and W0 always sits on f16.
+At every set point the sixteen comparators hold f_(sp+1)..f_(sp+16) once each, so the number of comparators that read vinw above their tap is the code whichever comparator holds which tap.
+The encoder is a ones counter of the latched outputs, w = min(count, 15) and over = (count = 16), so a comparator that reads wrong near its own transition moves the code by one at most.
+Window transition k lies at f_(sp+k), and w reads 8 from 0.45 V + sp x 18.75 mV, so the controller's error is w - 8.
+
+Each comparator is the coarse five-transistor amplifier with a pfet_01v8_lvt pair, an nfet_01v8 mirror load of 6.4/0.5 and a 17.5 uA tail, followed by the coarse notfa_squarer.
+Every comparator meets both of its taps, 300 mV apart, so the pair wells are all on vdd and the pair size follows the taps that a comparator can take.
+W1 to W5 reach the 0.319 V bottom tap and take a 12/1 pair, whose larger V_SG keeps MV saturated at ff_hot.
+W11 to W15 reach the 0.881 V top tap and take a 20/0.5 pair, whose lower V_SG leaves the tail its headroom at ss_cold.
+W0 and W6 to W10 take 16/0.75.
+The squarer's xna is 4.4 um here, which puts V_M on V_o0 at ff_hot, where the bottom taps have the least gain, so the offset changes little between a comparator's two taps.
+
+The trim is a binary-weighted current, a sign bit and five magnitude bits, sunk from the diode side of the mirror load to raise the trip point or from the output to lower it.
+Its unit comes from a replica pair at the comparators' current per square with one string unit (f15 to f16) across its gates, so that the unit current is gm x 18.75 mV and the input-referred step is a fixed share of LSB_w at every corner and temperature.
+Each 0.5 um trim finger copies a sixth of the replica's difference current, and the finger width follows the pair size (0.44, 0.5 and 0.56 um) so that the step is alike for every comparator.
+In calibration an input switch puts each comparator's MV gate on its own tap, so that the comparator reports only its offset.
+The search decides the sign at trim zero and then the five magnitude bits from the top, all sixteen comparators in parallel, each decision read from the comparator's own latch four cycles after the trim changed.
+The trim and search registers run on a clock through a sky130_fd_sc_hd__dlclkp_1 that runs only in calibration and reset, so in conversion only the set point register runs on clk.
+What calibration cannot remove is the string's own mismatch, since each comparator is trimmed to its tap, so the string units are 7.1 um of res_high_po_5p73 (about 470 ohm, 0.5 % a unit) and the transitions are judged against vrn_pin + m (vrp_pin - vrn_pin)/32 from the reference pins.
+
+Power-down works as in the coarse converter. With enw low, bnw is pulled to vdd, every o is clamped, every t is high, and the latches give count 16, so w reads 15 with over set.
+The trim registers keep their codes through power-down, so no calibration is needed after wake-up.
+
+### Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vinw | input | Converted input, 0.3 to 0.9 V, with its own 500 ohm path from the divided node |
+| vrp, vrn | input | The references, shared with the coarse converter |
+| bnw | bias | Bias current of 10 uA, sunk from bnw to ground |
+| enw | input | High to convert, low for power-down. 1.8 V logic |
+| rstn | input | Low clears the trims and the search |
+| cal | input | High starts a calibration at the next rising edge of clk |
+| sp3..sp0 | input | Set point, taken at each rising edge of clk |
+| clk | input | 100 MHz, shared with the coarse converter |
+| w3..w0, over | output | Code and over flag, settling within 2 ns after the falling edge of clk and taken at the next rising edge |
+| cal_done | output | High from the end of a calibration while cal stays high |
+| vdd, vss | supply | 1.8 V (1.71 to 1.89 V) and ground |
+
+### Start-up and set point changes
+
+The sequence at start-up is rstn low, enw high, the wake-up of the bank, then cal high until cal_done, at most 30 cycles later.
+The calibration must run at the set point that the converter will use first, and it holds at the others.
+A new sp is taken at a rising edge and the selectors switch in that high phase, so the conversion at that falling edge may be wrong and the next one is right.
+
+### Input paths
+
+vin and vinw must each have their own source path.
+On one 500 ohm source the window's input capacitance (0.50 to 0.59 pF at 0.6 V on the schematic, block bench) and its kickback would land on the coarse converter's input, whose full-scale step keeps only 0.5 to 0.8 ns of margin at the slow corners.
+The chip drives both from the divided node through a resistor each, and the dual bench drives one source through two 500 ohm resistors.
+
 ## Running it
 
 The project needs the SKY130 kit under $PDK_ROOT (sky130A), ngspice 45, Magic 8.3, netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts under $FLOW_HOME, tclsh 8.6, make, patch, g++, and the sign-off command `signoff`.
