@@ -10,7 +10,7 @@ for {set j 0} {$j < 16} {incr j} {
     lappend ramp_columns v(xdut.t$j)
 }
 set window_guard 0.003          ;# V, a judged level keeps this far from every tap
-set hold_match 0.009            ;# V, vinw of the two conversions of a hold, the first still settling
+set hold_match 0.015            ;# V, vinw of the two conversions of a hold, the first still settling
 set scored {convert track recovery setpoint}
 
 # CONVERSIONS

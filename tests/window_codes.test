@@ -473,11 +473,11 @@ test window-guard {a judged level 3.5 mV above a tap is judged, 2.5 mV above fai
             [fails_on window [main_table -volts $near]]
 } -result {{0 93} {1 {} 1}}
 
-test window-hold {vinw 8 mV apart in a hold is one level, 10 mV apart fails} -body {
+test window-hold {vinw 12 mV apart in a hold is one level, 16 mV apart fails} -body {
     set n [lindex [cycles track] 4]
     set level [expr {0.3 + [dict get [entry $n] level] * 0.01875}]
-    list [pick judged window [main_table -volts [dict create [expr {$n - 1}] [expr {$level + 0.008}]]]] \
-            [fails_on window [main_table -volts [dict create [expr {$n - 1}] [expr {$level + 0.010}]]]]
+    list [pick judged window [main_table -volts [dict create [expr {$n - 1}] [expr {$level + 0.012}]]]] \
+            [fails_on window [main_table -volts [dict create [expr {$n - 1}] [expr {$level + 0.016}]]]]
 } -result {93 {1 {} 1}}
 
 test fail-window-no-cal-done {cal_done that never rises fails} -body {

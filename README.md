@@ -5,6 +5,7 @@ It converts its input between the references vrn = 0.3 V and vrp = 0.9 V in 75 m
 With en low it powers down to leakage and reads code 7.
 Every circuit is hand-written SPICE at transistor level on the kit's nfet_01v8, pfet_01v8 and pfet_01v8_lvt, with the latches and encoder from sky130_fd_sc_hd.
 The datasheet is doc/datasheet.md.
+Beside it, the window converter notfa_window resolves 18.75 mV steps over a 300 mV window placed by a 4-bit set point, with sixteen comparators trimmed once by a foreground calibration (section Window converter). It is built in SPICE on the schematic and not yet drawn.
 
 ```
  vrp ─┬─ R8 ─ tap7 ─ R7 ─ ... ─ tap1 ─ R1 ─┬─ vrn          shorted dummy unit at each end
@@ -82,17 +83,26 @@ Notfa changes it as follows.
 | spice/notfa_core.spice | Bias, ladder, comparators and squarers, the schematic that LVS compares with the layout |
 | spice/notfa.spice | The converter: core, buffers, latches and encoder |
 | rtl/notfa_logic.sv | The latches and encoder as SystemVerilog |
+| spice/notfa_string.spice | The window's 32 res_high_po_5p73 units of about 470 ohm and two shorted dummies |
+| spice/notfa_trimmed.spice | The window comparator: five transistors, trim current on the mirror load and the input switch |
+| spice/notfa_selector.spice | The 2:1 tap selector of W1..W15 with its local inverter |
+| spice/notfa_window_core.spice | The window bank: bias, replica, power-down, wake-up timer, string, selectors, sixteen comparators and squarers, the leaf of signoff/notfa_window.toml |
+| spice/notfa_window_logic.spice | The window logic in ngspice: its RTL through d_cosim, bridges, and the kit inverters and buffers on its outputs |
+| spice/notfa_window.spice | The window converter: bank, buffers, latches and logic |
+| rtl/notfa_window_logic.sv | Set point register, selects, trims, calibration search and ones counter |
 | model/ | The real-number model of the core in Verilator with its enable and wake-up, the model bench with its block decks, the threshold extractor, the sine fit, the wake-up reader and the logic check around the model |
 | flow/ | The OpenROAD flow of the logic on sky130hd and its slack and violation readers |
 | layout/notfa_core.tcl | The Magic script that draws notfa_core from the kit's device generators and writes its LEF |
 | layout/antenna.tcl | Magic's antenna check of the drawn core (`make antenna`) |
 | layout/antenna_report.tcl | Reads that check's log and prints its violations |
 | layout/picture.tcl | Draws doc/notfa_core.png from the layout (`make picture`) |
-| benches/ | ngspice decks, the code reader benches/codes.tcl, and configurations for the crossings, the sine near Nyquist and the schematic-only analysis |
+| benches/ | ngspice decks, the code readers benches/codes.tcl and benches/window_codes.tcl with the window's schedule, the window's drift and logic benches, and configurations for the crossings, the sine near Nyquist, the window's main job and the schematic-only analysis |
 | scripts/overdrive.tcl | Collects the overdrive sweep of the decision bench (`make overdrive`) |
 | scripts/sine.tcl | Puts the transistors' ENOB for a sine near Nyquist beside the model's (`make sine`) |
 | scripts/datasheet.tcl | Draws the datasheet's plots from a sign-off run (`make plots`) |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| scripts/window_stimulus.tcl | Writes benches/window_stimulus.spice, the main window bench's stimulus, from benches/window_schedule.tcl |
+| scripts/window_synth.tcl, scripts/window_cells.tcl | Synthesize the window logic into kit cells with Yosys and write it as a SPICE subcircuit (`make window-cells`) |
+| signoff/ | The sign-off configurations (notfa, notfa_core, notfa_window), the locked limits and the pending list |
 | doc/ | The datasheet with its plots, the design review table, the design failures, the late-move note with its three recorded attempts, and the layout picture |
 
 ## Layout
@@ -311,16 +321,71 @@ vin and vinw must each have their own source path.
 On one 500 ohm source the window's input capacitance (0.50 to 0.59 pF at 0.6 V on the schematic, block bench) and its kickback would land on the coarse converter's input, whose full-scale step keeps only 0.5 to 0.8 ns of margin at the slow corners.
 The chip drives both from the divided node through a resistor each, and the dual bench drives one source through two 500 ohm resistors.
 
+### Results
+
+The figures below come from `signoff run signoff/notfa_window.toml` on commit 6e71a70 in the working tree (schematic of notfa_window_core, kit cells as schematics, the logic as RTL through d_cosim), at tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C).
+In that run the main bench's reader took the two conversions after the move from 0.9 V to code 0's centre at ss_hot, 11.8 mV apart, for two levels and gave no figure at ss_hot, so those codes were read again by the committed reader from the same run's table.
+The sigma, trim range and common-mode rows use 30 fixed-seed samples at tt.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| Conversion at tt (window_convert_tt), wrong codes | 0 | 1 | | | | missed, pending |
+| Conversion at every corner (window_convert) | 0 | 1 | 2 | 2 | 0 | missed, pending |
+| Staircase (window_track, window_track_tt) | 0 | 0 | 0 | 0 | 0 | met |
+| Recovery from 0.3 V and 0.9 V (window_recovery) | 0 | 0 | 0 | 1 | 0 | missed, pending |
+| Set point ramp and jump (window_setpoint) | 0 | 0 | 1 | 2 | 0 | missed, pending |
+| Calibration cycles (window_cal_cycles) | 30 | 25 | 25 | 25 | 25 | met |
+| Largest transition error on a slow ramp (window_transitions) | 3.75 mV | 1.17 | 1.60 | 1.25 | 0.49 | met |
+| Offset sigma, W0 to W15 (window_offset_sigma_0 to _15) | 8 mV | 4.80 to 7.17 | | | | met |
+| Largest trim step (window_trim_step) | 2 mV | 1.60 | 1.59 | 1.62 | 1.76 | met |
+| Largest offset as a share of its trim range (window_trim_range) | 75 % | 42.2 | | | | met |
+| Largest offset change between a comparator's taps (window_cm_shift) | 1.5 mV | 0.56 | | | | met |
+| Transition error at -40 and 125 C, trims from 27 C (window_drift) | 3.75 mV | 1.33 | | | | met |
+| Window power on the staircase (window_power) | 0.7 mW | 0.604 | | | | met |
+| Both converters on full-scale steps (dual_power) | 1.5 mW | 1.387 | | | | met |
+| Coarse step with both inputs on one source (dual_step), wrong codes | 0 | 0 | 10 | 0 | 0 | missed, pending |
+| Power-down current from vdd, clk and sink stopped (window_pd_current) | 0.5 uA | 0.033 | 0.029 | 0.062 | 0.390 | met |
+| Wake-up to the first right code (window_wake) | 500 ns | 158 | 178 | 148 | 138 | met |
+| Codes other than 15 with over in power-down (window_powerdown_codes) | 0 | 0 | 0 | 0 | 0 | met |
+| Logic bench (window_logic_bench), failed checks of 950 | 0 | 0 | | | | met, RTL |
+| Unknown outputs after reset, Icarus (window_logic_reset) | 0 | 0 | | | | met, RTL |
+| Logic power, synthesized kit cells (window_logic_power) | 0.1 mW | 0.025 | | | | met |
+| Logic leakage, clk stopped (window_logic_leakage) | 0.5 uA | 0.008 | 0.006 | 0.012 | 0.378 | met |
+
+The untrimmed nominal offsets are 1.2, 2.3, 2.2 and 0.04 mV at most, the trim step 1.46 to 1.76 mV and its range 45 to 53 mV at the four corners, and vinw's capacitance at 0.6 V is 0.53, 0.50, 0.59 and 0.59 pF (block bench, nominal devices).
+The search found 25 cycles from cal rising to cal_done at every corner.
+In power-down the current from vdd is 10.2 to 10.6 uA with the sink running (it flows through the pull-up) and 14.9 to 20.1 uA with clk running, so the controller stops clk and the sink in power-down as for the coarse converter.
+The window's miss at the slow corners is one kind: a comparator that must leave a deep state, after a move across the window or a change of tap, and end 9.4 mV on the other side does not decide within the 15 ns to the second conversion, and after sp changes by fifteen the kick of fifteen selectors switching at once moves vinw and the taps by some 10 mV.
+The one-LSB staircase, where each comparator starts only 9.4 mV on the other side, is right at every corner.
+On a full-scale step in every cycle at ss_cold, the window's first conversion at the high level reads count 15 for 16, while the coarse converter keeps every code and its margin with the window on the same source.
+doc/failures.md keeps the cases, and signoff/pending the rows.
+
+The window configuration took 35.7 minutes of wall time and 232 core-minutes in that run, against the 60 core-minutes that the window is given in CI: the main bench 73 core-minutes (4 runs, up to 19.5 minutes each), the block bench 70 (34 runs, 30 of them mismatch samples), power-down 35, dual 25, ramp 19, and the logic's decks 11.
+A DC point of the block bench costs some 40 Newton iterations under signoff's HSPICE compatibility mode, and each simulated microsecond of the whole window some 8 core-minutes.
+`make window-mismatch` has not been run, since it would take some ten core-hours at that rate.
+
+### Faults
+
+| Patch | Bug | Fails |
+|---|---|---|
+| tests/faults/window_select_swap.patch | The selector of W5 takes its taps in the wrong order | window_track_tt |
+| tests/faults/window_search_slip.patch | The search keeps a magnitude bit on the wrong decision | window_logic_bench |
+
+With the search fault applied to a copy, the logic bench counted 214 failures in 950 checks, and none without it.
+
 ## Running it
 
 The project needs the SKY130 kit under $PDK_ROOT (sky130A), ngspice 45, Magic 8.3, netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts under $FLOW_HOME, tclsh 8.6, make, patch, g++, and the sign-off command `signoff`.
 `signoff` judges every row of the specification; its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 - `make` runs the main job: the eight clocked conversions at tt, which print the eight codes.
+- `make window` runs the window's main job: reset, calibration at sp = 8 and every code centre at sp = 8 at tt, which print the code read at each centre (16 for over) and the calibration's cycles.
 - `make layout` draws the core into build/gds/notfa_core.gds and writes build/lef/notfa_core.lef.
 - `make antenna` runs Magic's antenna check on the drawn core and prints its violations.
 - `make test` runs the project's own tests, draws the layout, then runs `signoff run` on each configuration in signoff/, prints the time of each bench, and prints signoff/pending.
 - `make crossings`, `make overdrive`, `make sine`, `make saturation` and `make chain` run the longer sweeps and the schematic-only analysis outside CI.
+- `make window-mismatch` runs the calibrated window converter over 8 fixed-seed mismatch samples at tt and ss_cold (main bench and ramp) outside CI and prints each run's rows, failures too.
+- `make cosim` builds the window logic for d_cosim with Verilator, and `make window-cells` synthesizes it into kit cells with Yosys. `make test` builds both.
 - `make plots RUN="..."` draws the datasheet's plots from the sign-off run in build/signoff/notfa, and installs Debian's gnuplot-nox for it.
 
 On a fresh machine `bash .ci/run` installs the Debian packages it needs and then calls `make test`.

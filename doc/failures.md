@@ -164,7 +164,7 @@ Figures are from the schematic unless an entry says the extracted core. They com
 
 - Seen: after a move of 262 mV vinw was still 5.2 mV from its level at the first falling edge, 5 ns later, and the reader took the two conversions for two levels (main bench at tt).
 - Cause: the comparators that change state kick vinw through MV's gate capacitance, and the kick settles through the 500 ohm source and the tails in some 4 ns.
-- Fix: none in the circuit, since only the second conversion of a level is judged. The reader matches the two conversions of a level within 9 mV, half an LSB_w.
+- Fix: none in the circuit, since only the second conversion of a level is judged. The reader matches the two conversions of a level within 15 mV, since levels differ by 18.75 mV at least. At ss_hot the first conversion after the move from 0.9 V to the centre of code 0 was 11.8 mV off.
 
 ## Decoupling the string taps slowed them
 
