@@ -26,8 +26,8 @@ xmr d tap tail vdd sky130_fd_pr__pfet_01v8_lvt w={wpair} l={lpair} nf=4
 + ad={wpair/2*0.29} as={wpair*3/4*0.29} pd={4*(wpair/4+0.29)} ps={6*(wpair/4+0.29)}
 
 * MIRROR LOAD
-* 6.4/0.5 for 8.75 uA is near the coarse load's current per square, so V_o0 sits where
-* notfa_squarer switches.
+* 6.4/0.5 for 8.75 uA is near the coarse load's current per square, so V_o0 is near the coarse
+* one and notfa_squarer needs only a wider xna to meet it.
 xml d d vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
 xmo o d vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
 

@@ -30,8 +30,7 @@ xinvp enb enw vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xinvn enb enw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WAKE-UP TIMER
-* notfa_core's timer: en_squarer rises some 40 ns after the tails are on, so that every t is
-* released at once.
+* notfa_core's timer: en_squarer rises after the tails are on, so that every t is released at once.
 xtp timer bnw vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xtc vss timer vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtr timer enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -48,7 +47,7 @@ xstring vrp vrn f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f
 * gm x 18.75 mV into xrd, and each 0.5 um trim finger copies a sixth of it. The input-referred step is then
 * a fixed share of LSB_w at every corner and temperature, where a share of the bias current would
 * give I/gm. The pair is 32/3 at 8.75 uA, the W/L of a 16/0.75 comparator pair at half its current,
-* and four times as long for a twentieth of its offset in area (1.5 mV sigma, 8 % of the unit).
+* four times as long and eight times the area, for 1.6 mV of offset sigma, 8 % of the unit.
 xrt rtail bnw vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=7 ad=4.06 as=4.64 pd=32.03 ps=36.6
 xrv vt f15 rtail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xrr rd f16 rtail vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
