@@ -134,7 +134,7 @@ The benches in the last column run in ``signoff run signoff/notfa.toml``, on the
    * - P4
      - At ss_cold a 1 ns nominal timing margin tolerates only 2.4 sigma of adverse offset, so 16 samples would pass one seed set in four.
      - Erodes margin
-     - The margin is held as an overdrive. The nominal step must read right with its levels 23 mV (3 sigma) nearer the end taps, and the time from the slowest t to GATE falling is printed.
+     - The margin is held as an overdrive. The nominal step must read right with its levels 23 mV beyond the end taps, about two sigma nearer than the code centres, and the time from the slowest t to GATE falling is printed.
      - Project row step_margin (``step_short`` at tap 7 + 23 mV and tap 1 - 23 mV, every corner).
    * - V1
      - One dfxtp_1 costs about 46 fJ a cycle at tt, so some 92 free-running flops of trims, set point and search would take 0.42 mW, and a d_cosim model of the logic draws nothing from vdd, so a power row on ngspice alone would pass while the block misses.

@@ -125,13 +125,14 @@ Every figure below comes from the sign-off run that `make test` made on a clean 
 
 The last eleven rows are the project's own.
 systematic_offset and squarer_match hold the match of the squarer to the comparator, which no row of the specification holds alone, and model_thresholds_tt is the row on which the model fault is judged.
-step_mismatch and step_margin hold the full-scale step on real parts, the power-down rows the power-down input, and overrange and beyond_range the inputs beyond the references.
+step_mismatch and step_margin check the full-scale step on 16 mismatch samples and with reduced overdrive, the power-down rows the power-down input, and overrange and beyond_range the inputs beyond the references.
 The model's ENOB is 2.91, 2.81, 2.97 and 2.92 bits at tt, ss_cold, ss_hot and ff_hot, and the transistors' on the same sine are given under Model.
 
 ### Dynamic margin
 
 The short step bench (step_short) converts a full-scale step in every cycle of 20 and prints the least time from the last t to cross vdd/2 to GATE falling, over the upward and over the downward steps.
-step_margin runs it with nominal devices and its levels 23 mV beyond the end taps, 3 sigma of offset nearer than the code centres, and step_mismatch at the code centres on each of 16 fixed-seed mismatch samples.
+step_margin runs it with nominal devices and its levels 23 mV beyond the end taps, about two sigma of the end comparators' offset nearer than the code centres, and step_mismatch at the code centres on each of 16 fixed-seed mismatch samples.
+A mismatch sample whose comparator 1 trips near three sigma below its tap was seen reading code 1 for code 0 after each downward step at ss_hot, so the step at the code centres does not hold on every part.
 
 | Corner | step_margin errors | Least time up / down (ns) | step_mismatch errors, worst sample | Least time over the samples, up / down (ns) |
 |---|---|---|---|---|
