@@ -161,7 +161,7 @@ The drawn core is 6865 um2, and Magic extracts 835 fF of wiring in all, 8.0 to 1
 The largest nominal offset is 0.83, 2.22, 1.73 and 1.14 mV at tt, ss_cold, ss_hot and ff_hot, and V_M sits 8 to 13 mV below V_o0 at tt, 35 to 40 mV below at ss_cold, 20 to 25 mV below at ss_hot and 10 to 15 mV above at ff_hot.
 The model rows compare the real-number model with the extracted core at the same corner, the logic rows come from the RTL, and the flow rows from the routed logic on sky130hd.
 The whole CI run on a clean clone of commit 87f22c2 took 140 minutes on 8 cores of a 2.0 GHz Xeon (11:11 to 13:32), over the 30 that CI aims at: notfa.toml 2321 s, notfa_core.toml 38 s and notfa_window.toml 5906 s.
-The window's decks took 466 core-minutes of it (its command benches aside), and the main bench's runs up to 36.6 minutes each, so that bench is given 60 minutes a run.
+Their decks took 216, 1.1 and 466 core-minutes (command benches aside), and the window's main bench took up to 36.6 minutes a run, so that bench is given 60 minutes a run.
 The same benches took 69 minutes on the host of the clean-clone run of commit 6f888ac (window 232 core-minutes, section Window converter).
 The datasheet, doc/datasheet.md, gives every row with its corner and source, the timing of the outputs and the model's figures per corner.
 

@@ -171,3 +171,9 @@ Figures are from the schematic unless an entry says the extracted core. They com
 - Seen: at the change from sp = 0 to sp = 15, with vinw moving to code 0's centre at the same edge, W0 read 1 at the second conversion at tt (main bench, 836 ns). vinw overshot to 0.601 V, above f16, and W0 came back 0.5 ns too late.
 - Trial: 0.5 pF of MIM capacitance on every tap kept W0 right, but f16 fell by 8.7 mV and the taps settled with some 20 ns, far too slow for the other comparators (scratch copy, run to 850 ns).
 - Fix: not found yet. The capacitors were not kept, and the row window_convert_tt stands in signoff/pending with this case.
+
+## The window's main bench timed out in CI
+
+- Seen: in the clean-clone CI run of commit 6676f93 on 8 cores of a 2.0 GHz Xeon, none of the four runs of benches/window.sp finished within signoff's 30 minutes a run, so the window's main rows gave no value and the window_select_swap fault could not be judged. The same bench had taken up to 19.5 minutes a run in the sign-off run of commit 6e71a70 on another host.
+- Cause: 2.21 us of the whole window on the schematic took 18.3 minutes at tt alone on an idle core of this host (one thread), and up to twice that among the parallel runs of CI.
+- Fix: the bench is given 60 minutes a run. In the clean-clone run of commit 87f22c2 its runs took up to 36.6 minutes. The bench's cost is still over the window's CPU share.
