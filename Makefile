@@ -84,14 +84,30 @@ plots:
 	tclsh scripts/datasheet.tcl $(SPEC) doc "$(RUN)"
 
 # TESTS
+# The configurations run side by side, each into its own log in build/ci, and each log is printed
+# once its run has ended, in the order of CONFIGS. One after another, the cores stood mostly idle
+# while a configuration's last long runs and its faults ran alone. A run that leaves no exit status
+# fails.
 test: unit layout cosim window-cells
-	@status=0; \
+	@rm -rf build/ci; mkdir -p build/ci; \
+	pids=; \
 	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( start=$$(date +%s); \
+		  $(SIGNOFF) run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.status; \
+		  echo $$(( $$(date +%s) - start )) > build/ci/$$name.seconds ) & \
+		pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	set -- $$pids; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		wait $$1; shift; \
 		echo "== signoff run $$config"; \
-		start=$$(date +%s); \
-		$(SIGNOFF) run $$config || status=1; \
-		echo "== $$config took $$(( $$(date +%s) - start )) s"; \
-		tclsh scripts/bench_times.tcl build/signoff/$$(basename $$config .toml)/spec || status=1; \
+		cat build/ci/$$name.log; \
+		test "$$(cat build/ci/$$name.status 2>/dev/null)" = 0 || { echo "== $$config did not end with exit status 0"; status=1; }; \
+		echo "== $$config took $$(cat build/ci/$$name.seconds 2>/dev/null || echo unknown) s"; \
+		tclsh scripts/bench_times.tcl build/signoff/$$name/spec || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

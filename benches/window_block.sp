@@ -16,13 +16,20 @@ foreach j 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 let offsets = unitvec(48)*0
 let centres = unitvec(16)*0
+let crossings = unitvec(16)*0
 
 * SETTINGS
 * 0 and 1: trim zero on the low taps (f1..f15) and the high ones (f17..f31), W0 on f16 in both.
-* 2: on the low taps, the whole trim in the direction that each comparator's offset needs.
-* A DC point costs some 40 Newton iterations here, so the sweeps are kept short. Settings 0 and 2
-* find each crossing to within 3 mV in steps of 4 mV, and setting 1 starts from the tap and the
-* offset of setting 0. Fine sweeps in steps of 1 mV then interpolate t across the crossing.
+* 2: on the low taps, the whole trim in the direction that each comparator's offset needs, one
+* comparator at a time, since no DC current joins one comparator to another's trim.
+* A DC point costs some 30 Newton iterations here, since signoff's HSPICE compatibility mode solves
+* each point of a sweep from a cold start, so the sweeps are kept short. Setting 0 finds each
+* crossing to within 3 mV in steps of 4 mV over the whole window, setting 1 starts from the tap
+* and the offset of setting 0, and setting 2 from a sweep in steps of 4 mV over 16 to 84 mV on
+* the side that the trim moves the crossing (the range was 45 to 53 mV at the four corners in the
+* sign-off run of 6e71a70, nominal devices). Fine sweeps in steps of 1 mV then interpolate t
+* across the crossing. With the whole trim into o on all sixteen comparators at once, most cold
+* starts needed gmin stepping, and setting 2 took four fifths of a run's iterations.
 foreach setting 0 1 2
   if $setting = 1
     foreach j 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -39,21 +46,14 @@ foreach setting 0 1 2
       foreach j 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
         alter vsel$j dc = 0
       end
+    else
+      dc vinsrc 0.26 0.66 4m
+      let half = v(vdd)[0]/2
+      set level = "$&half"
       foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-        foreach b 0 1 2 3 4
-          alter vtrim{$j}_$b dc = $&vdd
-        end
-        if offsets[$j] > 0
-          alter vtrim{$j}_5 dc = $&vdd
-        end
+        meas dc coarse$j find v(vinw) when v(t$j)=$level rise=1
+        let centres[$j] = coarse$j
       end
-    end
-    dc vinsrc 0.26 0.66 4m
-    let half = v(vdd)[0]/2
-    set level = "$&half"
-    foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      meas dc coarse$j find v(vinw) when v(t$j)=$level rise=1
-      let centres[$j] = coarse$j
     end
     set reach = 3m
   end
@@ -63,8 +63,29 @@ foreach setting 0 1 2
 * The tap is read where t crosses, so string error stays out of the comparator offset.
   foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     setplot $start
-    let low = centres[$j] - $reach
-    let high = centres[$j] + $reach
+    if $setting = 2
+      foreach b 0 1 2 3 4
+        alter vtrim{$j}_$b dc = $&vdd
+      end
+      let crossing = crossings[$j]
+      if offsets[$j] > 0
+        alter vtrim{$j}_5 dc = $&vdd
+        let low = crossing - 84m
+        let high = crossing - 16m
+      else
+        let low = crossing + 16m
+        let high = crossing + 84m
+      end
+      set low = "$&low"
+      set high = "$&high"
+      dc vinsrc $low $high 4m
+      meas dc coarse$j find v(vinw) when v(t$j)=$level rise=1
+      let centres[$j] = coarse$j
+      setplot $start
+    end
+    let centre = centres[$j]
+    let low = centre - $reach
+    let high = centre + $reach
     set low = "$&low"
     set high = "$&high"
     dc vinsrc $low $high 1m
@@ -76,8 +97,16 @@ foreach setting 0 1 2
     meas dc cross$j find v(vinw) when v(t$j)=$level rise=1
     let value = 1000*(cross$j - tap$j)
     set value = "$&value"
+    if $setting = 0
+      let crossings[$j] = cross$j
+    end
     setplot $start
     let offsets[16*$setting + $j] = $value
+    if $setting = 2
+      foreach b 0 1 2 3 4 5
+        alter vtrim{$j}_$b dc = 0
+      end
+    end
   end
 end
 

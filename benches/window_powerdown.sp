@@ -37,7 +37,10 @@ xdut vinw vrp vrn bnw enw rstn cal sp3 sp2 sp1 sp0 clk w3 w2 w1 w0 over cal_done
 
 .control
 save clk vinw vrp vrn vdd r3 r2 r1 r0 rover cal cal_done sp3 sp2 sp1 sp0 enw vdd#branch
-tran 20p 1560n 0 100p
+* The step is capped at 1 ns. At tt the codes, the wake-up and the power-down current came out as
+* with a 100 ps cap (the current within 0.1 %), with a third of the time points, in 47 % of the
+* time (253 s against 539 s on one idle core).
+tran 20p 1560n 0 1n
 
 * CODE TABLE
 set wr_singlescale

@@ -371,7 +371,7 @@ A DC point of the block bench costs some 40 Newton iterations under signoff's HS
 
 | Patch | Bug | Fails |
 |---|---|---|
-| tests/faults/window_select_swap.patch | The selector of W5 takes its taps in the wrong order | window_track_tt |
+| tests/faults/window_select_swap.patch | The selector of W5 takes its taps in the wrong order | window_drift |
 | tests/faults/window_search_slip.patch | The search keeps a magnitude bit on the wrong decision | window_logic_bench |
 
 With the search fault applied to a copy, the logic bench counted 214 failures in 950 checks, and none without it.
@@ -385,7 +385,7 @@ The project needs the SKY130 kit under $PDK_ROOT (sky130A), ngspice 45, Magic 8.
 - `make window` runs the window's main job: reset, calibration at sp = 8 and every code centre at sp = 8 at tt, which print the code read at each centre (16 for over) and the calibration's cycles.
 - `make layout` draws the core into build/gds/notfa_core.gds and writes build/lef/notfa_core.lef.
 - `make antenna` runs Magic's antenna check on the drawn core and prints its violations.
-- `make test` runs the project's own tests, draws the layout, then runs `signoff run` on each configuration in signoff/, prints the time of each bench, and prints signoff/pending.
+- `make test` runs the project's own tests, draws the layout, then runs `signoff run` on each configuration in signoff/ side by side, prints each one's output and the time of each bench once it has ended, and prints signoff/pending.
 - `make crossings`, `make overdrive`, `make sine`, `make saturation` and `make chain` run the longer sweeps and the schematic-only analysis outside CI.
 - `make window-mismatch` runs the calibrated window converter over 8 fixed-seed mismatch samples at tt and ss_cold (main bench and ramp) outside CI and prints each run's rows, failures too.
 - `make cosim` builds the window logic for d_cosim with Verilator, and `make window-cells` synthesizes it into kit cells with Yosys. `make test` builds both.

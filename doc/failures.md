@@ -177,3 +177,9 @@ Figures are from the schematic unless an entry says the extracted core. They com
 - Seen: in the clean-clone CI run of commit 6676f93 on 8 cores of a 2.0 GHz Xeon, none of the four runs of benches/window.sp finished within signoff's 30 minutes a run, so the window's main rows gave no value and the window_select_swap fault could not be judged. The same bench had taken up to 19.5 minutes a run in the sign-off run of commit 6e71a70 on another host.
 - Cause: 2.21 us of the whole window on the schematic took 18.3 minutes at tt alone on an idle core of this host (one thread), and up to twice that among the parallel runs of CI.
 - Fix: the bench is given 60 minutes a run. In the clean-clone run of commit 87f22c2 its runs took up to 36.6 minutes. The bench's cost is still over the window's CPU share.
+
+## CI passed its 120-minute limit
+
+- Seen: CI stopped the run of commit 16817ab at its limit of 120 minutes, in the window's configuration. The clean-clone run of commit 87f22c2 had taken 140 minutes on 8 cores of a 2.0 GHz Xeon: the configurations one after another, notfa.toml 39 minutes, notfa_window.toml 98.
+- Cause: the window's decks took 466 core-minutes under CI's load, and two parts of its run kept most cores idle: the four main-bench runs, up to 36.6 minutes each, and the window_select_swap fault, which reran the main bench alone at tt for 37 minutes after every other run had ended. Every deck with the logic's d_cosim also ran with trtol lowered to 1, which XSPICE does for 'A' devices, and in the block bench the whole trim into o on all sixteen comparators at once sent most DC points of that setting into gmin stepping.
+- Fix: the window's decks keep trtol at ngspice's 7 and factor with KLU (the main bench at tt took 16.1 minutes on an idle core against 18.3, with the same codes); the block bench trims one comparator at a time in its third setting (170 s against 264 s at tt, every range within 0.05 mV); the ramp and power-down decks cap the step at 1 ns (62 % and 47 % of the time at tt, the same codes and transitions within 0.02 mV); the selector fault is judged on window_drift, which read 297.4 mV with the fault in under two minutes; and make test runs the configurations side by side, so that their last long runs overlap.
