@@ -84,21 +84,37 @@ plots:
 	tclsh scripts/datasheet.tcl $(SPEC) doc "$(RUN)"
 
 # TESTS
-# The configurations run side by side, each into its own log in build/ci, and each log is printed
-# once its run has ended, in the order of CONFIGS. One after another, the cores stood mostly idle
-# while a configuration's last long runs and its faults ran alone. A run that leaves no exit status
-# fails.
-test: unit layout cosim window-cells
+# The configurations run side by side, each on its share of the cores, with the project's own tests
+# beside them, and each log is printed once its run has ended, in the order of CONFIGS. One after
+# another, the cores stood idle while a configuration's last long runs and its faults ran alone.
+# With every core for each configuration, twice as many runs as cores, most runs took 2.6 to 3 times
+# as long as among eight (the clean-clone run of commit 82a7103, stopped), so the shares add up to
+# the cores: five eighths for the window, whose decks take the most, three eighths for the coarse
+# converter and one for the drawn core. A run that leaves no exit status fails.
+CORES := $(shell nproc)
+
+test: layout cosim window-cells
 	@rm -rf build/ci; mkdir -p build/ci; \
+	( tclsh tests/all.tcl > build/ci/tests.log 2>&1; echo $$? > build/ci/tests.status ) & tests=$$!; \
 	pids=; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
+		case $$name in \
+			notfa_window) jobs=$$(( $(CORES) * 5 / 8 ));; \
+			notfa) jobs=$$(( $(CORES) * 3 / 8 ));; \
+			*) jobs=1;; \
+		esac; \
+		[ $$jobs -ge 1 ] || jobs=1; \
 		( start=$$(date +%s); \
-		  $(SIGNOFF) run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.status; \
+		  $(SIGNOFF) run $$config -j $$jobs > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.status; \
 		  echo $$(( $$(date +%s) - start )) > build/ci/$$name.seconds ) & \
 		pids="$$pids $$!"; \
 	done; \
 	status=0; \
+	wait $$tests; \
+	echo "== tclsh tests/all.tcl"; \
+	cat build/ci/tests.log; \
+	test "$$(cat build/ci/tests.status 2>/dev/null)" = 0 || { echo "== the tests did not end with exit status 0"; status=1; }; \
 	set -- $$pids; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
