@@ -89,8 +89,10 @@ plots:
 # another, the cores stood idle while a configuration's last long runs and its faults ran alone.
 # With every core for each configuration, twice as many runs as cores, most runs took 2.6 to 3 times
 # as long as among eight (the clean-clone run of commit 82a7103, stopped), so the shares add up to
-# the cores: five eighths for the window, whose decks take the most, three eighths for the coarse
-# converter and one for the drawn core. A run that leaves no exit status fails.
+# about the cores: five eighths for the window, half for the coarse converter and one core for the
+# drawn core. With three eighths the coarse converter took 6084 s and ran alone for its last 28
+# minutes, against the window's 4408 s on five (clean-clone run of commit 4dd6fc3); the half has not
+# been timed in a whole run yet. A run that leaves no exit status fails.
 CORES := $(shell nproc)
 
 test: layout cosim window-cells
@@ -101,7 +103,7 @@ test: layout cosim window-cells
 		name=$$(basename $$config .toml); \
 		case $$name in \
 			notfa_window) jobs=$$(( $(CORES) * 5 / 8 ));; \
-			notfa) jobs=$$(( $(CORES) * 3 / 8 ));; \
+			notfa) jobs=$$(( $(CORES) / 2 ));; \
 			*) jobs=1;; \
 		esac; \
 		[ $$jobs -ge 1 ] || jobs=1; \

@@ -160,9 +160,10 @@ The drawn core is 6865 um2, and Magic extracts 835 fF of wiring in all, 8.0 to 1
 `make antenna` found no violation of the kit's antenna rules in the drawn core (Magic's antennacheck on commit 2dbad8f, the layout of this run).
 The largest nominal offset is 0.83, 2.22, 1.73 and 1.14 mV at tt, ss_cold, ss_hot and ff_hot, and V_M sits 8 to 13 mV below V_o0 at tt, 35 to 40 mV below at ss_cold, 20 to 25 mV below at ss_hot and 10 to 15 mV above at ff_hot.
 The model rows compare the real-number model with the extracted core at the same corner, the logic rows come from the RTL, and the flow rows from the routed logic on sky130hd.
-The whole CI run on a clean clone of commit 87f22c2 took 140 minutes on 8 cores of a 2.0 GHz Xeon (11:11 to 13:32), over the 30 that CI aims at: notfa.toml 2321 s, notfa_core.toml 38 s and notfa_window.toml 5906 s.
-Their decks took 216, 1.1 and 466 core-minutes (command benches aside), and the window's main bench took up to 36.6 minutes a run, so that bench is given 60 minutes a run.
-The same benches took 69 minutes on the host of the clean-clone run of commit 6f888ac (window 232 core-minutes, section Window converter).
+The whole CI run on a clean clone of commit 4dd6fc3 took 102 minutes on 8 cores of a 2.0 GHz Xeon (18:31 to 20:13), over the 30 that CI aims at, with the configurations side by side on five cores for the window, three for the coarse converter and one for the drawn core: notfa.toml 6084 s, notfa_core.toml 198 s and notfa_window.toml 4408 s, and 424 tests passed beside them.
+Their decks took 240, 4.1 and 333 core-minutes (command benches aside), and the window's main bench up to 16.9 minutes a run.
+The coarse converter ran alone for its last 28 minutes, so make test now gives it half the cores; that share has not been timed in a whole run.
+The run of commit 87f22c2, the configurations one after another with every core and the window's decks before the cuts of doc/failures.md, took 140 minutes on the same host, and the same benches took 69 minutes on the host of the clean-clone run of commit 6f888ac.
 The datasheet, doc/datasheet.md, gives every row with its corner and source, the timing of the outputs and the model's figures per corner.
 
 The short step bench (benches/step_short.sp) also prints the least time from the last t to cross vdd/2 to GATE falling, over the upward and over the downward steps.
@@ -365,7 +366,8 @@ doc/failures.md keeps the cases, and signoff/pending the rows.
 
 The window configuration took 35.7 minutes of wall time and 232 core-minutes in that run, against the 60 core-minutes that the window is given in CI: the main bench 73 core-minutes (4 runs, up to 19.5 minutes each), the block bench 70 (34 runs, 30 of them mismatch samples), power-down 35, dual 25, ramp 19, and the logic's decks 11.
 A DC point of the block bench costs some 40 Newton iterations under signoff's HSPICE compatibility mode, and each simulated microsecond of the whole window some 8 core-minutes.
-`make window-mismatch` has not been run, since it would take some ten core-hours at that rate.
+In the clean-clone CI run of commit 4dd6fc3 on 8 cores of a 2.0 GHz Xeon, with five of them for the window, its decks took 333 core-minutes against 466 in the run of commit 87f22c2 on the same host: the main bench 63 (up to 16.9 minutes a run), the block bench 185, dual 29, power-down 19, ramp 15 and the logic's decks 22. Its decks keep trtol at 7 and factor with KLU, the block bench trims one comparator at a time in its third setting, and the ramp and power-down decks cap the step at 1 ns (doc/failures.md, "CI passed its 120-minute limit"). Every count of wrong codes, the calibration cycles and the faults came out as in the run of commit 87f22c2, the transitions within 0.01 mV, the trim steps within 0.002 mV and the window's power 0.606 mW against 0.604.
+`make window-mismatch` has not been run, since it would take some nine core-hours at the main bench's 16 minutes a run at tt on an idle core.
 
 ### Faults
 

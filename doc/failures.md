@@ -182,4 +182,4 @@ Figures are from the schematic unless an entry says the extracted core. They com
 
 - Seen: CI stopped the run of commit 16817ab at its limit of 120 minutes, in the window's configuration. The clean-clone run of commit 87f22c2 had taken 140 minutes on 8 cores of a 2.0 GHz Xeon: the configurations one after another, notfa.toml 39 minutes, notfa_window.toml 98.
 - Cause: the window's decks took 466 core-minutes under CI's load, and two parts of its run kept most cores idle: the four main-bench runs, up to 36.6 minutes each, and the window_select_swap fault, which reran the main bench alone at tt for 37 minutes after every other run had ended. Every deck with the logic's d_cosim also ran with trtol lowered to 1, which XSPICE does for 'A' devices, and in the block bench the whole trim into o on all sixteen comparators at once sent most DC points of that setting into gmin stepping.
-- Fix: the window's decks keep trtol at ngspice's 7 and factor with KLU (the main bench at tt took 16.1 minutes on an idle core against 18.3, with the same codes); the block bench trims one comparator at a time in its third setting (170 s against 264 s at tt, every range within 0.05 mV); the ramp and power-down decks cap the step at 1 ns (62 % and 47 % of the time at tt, the same codes and transitions within 0.02 mV); the selector fault is judged on window_drift, which read 297.4 mV with the fault in under two minutes; the coarse converter's decks factor with KLU too (a quarter to two fifths less time at tt, the same figures); and make test runs the configurations side by side on shares of the cores, with the project's tests beside them, so that their last long runs overlap. A first try gave every configuration all the cores (clean-clone run of commit 82a7103): with sixteen runs on eight cores most runs took 2.6 to 3 times as long as among eight, the block bench's 34 runs 22573 s against 8750, and the run was stopped after 78 minutes with the window's power-down and dual benches still running.
+- Fix: the window's decks keep trtol at ngspice's 7 and factor with KLU (the main bench at tt took 16.1 minutes on an idle core against 18.3, with the same codes); the block bench trims one comparator at a time in its third setting (170 s against 264 s at tt, every range within 0.05 mV); the ramp and power-down decks cap the step at 1 ns (62 % and 47 % of the time at tt, the same codes and transitions within 0.02 mV); the selector fault is judged on window_drift, which read 297.4 mV with the fault in under two minutes; the coarse converter's decks factor with KLU too (a quarter to two fifths less time at tt, the same figures); and make test runs the configurations side by side on shares of the cores, with the project's tests beside them, so that their last long runs overlap. A first try gave every configuration all the cores (clean-clone run of commit 82a7103): with sixteen runs on eight cores most runs took 2.6 to 3 times as long as among eight, the block bench's 34 runs 22573 s against 8750, and the run was stopped after 78 minutes with the window's power-down and dual benches still running. The clean-clone run of commit 4dd6fc3, with five cores for the window and three for the coarse converter, passed in 102 minutes: the window took 4408 s and its decks 333 core-minutes, with every count of wrong codes as before, and the coarse converter 6084 s, running alone for its last 28 minutes, so it now has half the cores.
